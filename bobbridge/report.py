@@ -1,0 +1,23 @@
+# ----------------------------------------------------------------------------
+# report.py    figures printed for the sign-off
+# ----------------------------------------------------------------------------
+
+import math
+import numbers
+import re
+import sys
+
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def emit(name, value, stream=sys.stdout):
+    """Print one figure as 'name = value' with 6 significant digits."""
+    if not isinstance(name, str) or not IDENTIFIER.fullmatch(name):
+        raise ValueError(f"figure name {name!r} is not a plain identifier")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"figure {name} must be a real number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"figure {name} is not finite ({value})")
+
+    print(f"{name} = {value:.6g}", file=stream, flush=True)
