@@ -60,27 +60,29 @@ XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 t
 +    init ev_up ev_dn bb_channel
 
 * ----------------------------------------------------------------------------
-* Trim fixture: the same blocks at DC, OTA output current through an ammeter
+* Trim fixture: a second bias, OTA and integrator on the same bridge nodes,
+* with the OTA output current through an ammeter.  It carries no trim DAC or
+* comparator of its own, so that it costs the transient little.  The threshold
+* block stays, because its replica sets VZERO and with it the OTA's null.
 * ----------------------------------------------------------------------------
 
 IFREF  firef   0       10u
 RFREF  firef   0       10meg
+CFREF  firef   0       1p
 BFPTAT fiptat  0       i = 10u*(temper+273.15)/300.15
 RFPTAT fiptat  0       10meg
-RFSENS fsens   0       {5k*(1+mismatch)}
-RFREF2 fref    0       5k
+CFPTAT fiptat  0       1p
 
 XFBIAS vdd 0 firef fiptat fvbp fvbpc fitail fip_ota fin_ota fin_int fip_cmp fin_cmp
 +      fvzero fin_thr fin_dly bb_bias
-XFTS   vdd 0 fvbp fvbpc fsens 0 ts6 ts5 ts4 ts3 ts2 ts1 ts0 bb_trimdac
-XFTR   vdd 0 fvbp fvbpc fref  0 tr6 tr5 tr4 tr3 tr2 tr1 tr0 bb_trimdac
-XFOTA  vdd 0 fsens fref fout fvzero fitail fip_ota fin_ota bb_ota
+XFOTA  vdd 0 sens ref fout fvzero fitail fip_ota fin_ota bb_ota
 VFAMM  fout    fx      0
 XFINT  vdd 0 fx fvint vdd fin_int bb_integrator
 XFTHR  vdd 0 fvzero fvth_hi fvth_lo fin_thr bb_threshold
-XFCN   vdd 0 fvint fvth_hi fcmp_up fip_cmp bb_comparator_n
-XFCP   vdd 0 fvth_lo fvint fcmp_dn fin_cmp bb_comparator_p
-CFDLY  fin_dly 0 10f
+
+* unused bias outputs
+VFCMP  fip_cmp fin_cmp 0
+VFDLY  fin_dly vdd     0
 
 * ----------------------------------------------------------------------------
 * Conversion control in d_cosim
@@ -179,9 +181,9 @@ op
 set point = $curplot
 setplot $work
 let i_zero = {$point}.i(vfamm)
-let v_sens = {$point}.v(fsens)
+let v_sens = {$point}.v(sens)
 destroy $point
-let r_zero = @rfsens[resistance]
+let r_zero = @rsens[resistance]
 let r_pos = r_zero * (1 + 0.7m / v_sens)
 let r_neg = r_zero * (1 - 0.7m / v_sens)
 foreach polarity 1 -1
@@ -189,7 +191,7 @@ foreach polarity 1 -1
   if $polarity < 0
     let r_run = r_neg
   end
-  alter rfsens = $&r_run
+  alter rsens = $&r_run
   op
   set point = $curplot
   setplot $work
@@ -203,7 +205,7 @@ foreach polarity 1 -1
 end
 let gm = (i_neg - i_pos) / 1.4m
 let offset_uv = -1e6 * i_zero / gm
-echo "trim code:" $&best "  OTA Gm (uS):" $&gm "  residual offset (uV):" $&offset_uv
+echo "trim code:" $&best "  OTA Gm (S):" $&gm "  residual offset (uV):" $&offset_uv
 
 * conversions: INIT, then 1024 clock periods at TINT_SEL = 2
 foreach polarity 1 -1
@@ -215,14 +217,13 @@ foreach polarity 1 -1
   save ev_up ev_dn done ovf q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
   tran 1n 68u 0 1n
   set point = $curplot
-  let q = -2048*(v(q11) > high/2)
+  let n_last = length(time) - 1
+  let count = -2048 * (v(q11)[n_last] gt high / 2)
   let weight = 1024
   foreach bit 10 9 8 7 6 5 4 3 2 1 0
-    let q = q + weight * (v(q$bit) > high/2)
+    let count = count + weight * (v(q$bit)[n_last] gt high / 2)
     let weight = weight / 2
   end
-  let n_last = length(time) - 1
-  let count = q[n_last]
   let done_last = v(done)[n_last]
   let ovf_last = v(ovf)[n_last]
   if $polarity > 0

@@ -177,6 +177,12 @@ def mean_period_s(times_s, skip, min_intervals):
     return float((times_s[-1] - times_s[skip]) / intervals)
 
 
+def event_rate_hz(time_s, volts, level, skip=1, min_intervals=3):
+    """Event rate from the mean period of rising edges after the first skip."""
+    edges = crossing_times(time_s, volts, level, "rising")
+    return 1 / mean_period_s(edges, skip, min_intervals)
+
+
 # ----------------------------------------------------------------------------
 # Conversion figures
 # ----------------------------------------------------------------------------

@@ -373,3 +373,41 @@ def test_rms_flicker_log_points():
 def test_rms_faults(freq, density, f_low, f_high):
     with pytest.raises(ValueError):
         measure.rms_from_density(freq, density, f_low, f_high)
+
+
+# ----------------------------------------------------------------------------
+# Event rate
+# ----------------------------------------------------------------------------
+
+def _pulse_train(first_s, period_s, count, width_s=80e-9, step_s=1e-9, stop_s=None):
+    stop_s = stop_s or first_s + period_s * count
+    time = np.arange(0, stop_s, step_s)
+    volts = np.zeros_like(time)
+    for index in range(count):
+        start = first_s + index * period_s
+        volts[(time >= start) & (time < start + width_s)] = 1.2
+    return time, volts
+
+
+def test_event_rate_reads_a_known_period():
+    time, volts = _pulse_train(0.3e-6, 0.5e-6, 12)
+    assert measure.event_rate_hz(time, volts, 0.6) == pytest.approx(2e6, rel=1e-3)
+
+
+def test_event_rate_skips_an_early_first_event():
+    time, volts = _pulse_train(0.5e-6, 0.5e-6, 12)
+    volts[(time >= 0.1e-6) & (time < 0.18e-6)] = 1.2
+    assert measure.event_rate_hz(time, volts, 0.6, skip=1) == pytest.approx(2e6, rel=1e-3)
+    assert measure.event_rate_hz(time, volts, 0.6, skip=0) > 2.02e6
+
+
+def test_event_rate_needs_enough_events():
+    time, volts = _pulse_train(0.3e-6, 0.5e-6, 3)
+    with pytest.raises(ValueError):
+        measure.event_rate_hz(time, volts, 0.6, skip=1, min_intervals=3)
+
+
+def test_event_rate_of_a_flat_trace_fails():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(ValueError):
+        measure.event_rate_hz(time, np.zeros_like(time), 0.6)

@@ -1,0 +1,127 @@
+bobbridge input noise of the channel from 1 Hz to 1 kHz
+* ----------------------------------------------------------------------------
+* noise.sp    input-referred noise and its contributors
+* ----------------------------------------------------------------------------
+
+.include spice/bb_channel.spice
+
+.param vdd      = 1.2
+.param mismatch = 0.01
+
+* KLU cannot run a noise analysis
+.option sparse
+
+* ----------------------------------------------------------------------------
+* Supply and reference currents
+* ----------------------------------------------------------------------------
+
+VDD    vdd     0       {vdd}
+
+IREF   iref    0       10u
+RIREF  iref    0       10meg
+CIREF  iref    0       1p
+BPTAT  iptat   0       i = 10u*(temper+273.15)/300.15
+RPTAT  iptat   0       10meg
+CPTAT  iptat   0       1p
+
+* ----------------------------------------------------------------------------
+* Bridge, with the input source in the sensor leg
+* ----------------------------------------------------------------------------
+
+RSENS  sens    signal  {5k*(1+mismatch)}
+VSIG   signal  0       dc 0 ac 1
+RREF   ref     0       5k
+
+* ----------------------------------------------------------------------------
+* Mid code 64 and INIT low, through 1 kOhm
+* ----------------------------------------------------------------------------
+
+RS6    vdd     ts6     1k
+RS5    0       ts5     1k
+RS4    0       ts4     1k
+RS3    0       ts3     1k
+RS2    0       ts2     1k
+RS1    0       ts1     1k
+RS0    0       ts0     1k
+RR6    vdd     tr6     1k
+RR5    0       tr5     1k
+RR4    0       tr4     1k
+RR3    0       tr3     1k
+RR2    0       tr2     1k
+RR1    0       tr1     1k
+RR0    0       tr0     1k
+RINIT  0       init    1k
+
+* ----------------------------------------------------------------------------
+* Channel under test
+* ----------------------------------------------------------------------------
+
+XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 tr1 tr0
++    init ev_up ev_dn bb_channel
+
+* The inductor holds VINT at X for DC, as the reset loop does on average, and
+* opens above 0.2 Hz, so C_int integrates the OTA current across the band.
+LHOLD  xdut.vint xdut.x  1e12
+
+* ----------------------------------------------------------------------------
+* Operating point, transfer and noise
+* ----------------------------------------------------------------------------
+
+.control
+* Newton from zero ends in a failed gmin stepping at ss_cold, so go straight
+* to gmin stepping
+option noopiter
+set wr_singlescale
+set wr_vecnames
+
+op
+let high = @vdd[dc]
+let bad = 0
+let level_x = v(xdut.x)
+let level_vint = v(xdut.vint)
+let level_sens = v(sens)
+let level_ref = v(ref)
+echo "X at" $&level_x "  VINT at" $&level_vint "  SENS at" $&level_sens "  REF at" $&level_ref
+if abs(level_x - level_vint) > 1m | level_x < 0.2 | level_x > high - 0.2
+  echo "error: X is not held in its integrating range"
+  let bad = 1
+end
+if level_sens < 0.3 | level_ref < 0.3 | level_sens > high - 0.3 | level_ref > high - 0.3
+  echo "error: the bridge is not biased near its common mode"
+  let bad = 1
+end
+if v(xdut.cmp_up) > high/2 | v(xdut.cmp_dn) > high/2 | v(xdut.xrst.trk) < high/2 | v(xdut.xrst.dmp) > high/2
+  echo "error: the channel is not in its quiescent track state"
+  let bad = 1
+end
+if bad > 0
+  quit 1
+end
+destroy
+
+* transfer from the sensor leg, for the sense and the referral
+ac dec 20 1 1k
+if length(frequency) < 61
+  echo "error: the AC sweep stopped early"
+  quit 1
+end
+let transfer_re = real(v(xdut.vint))
+let transfer_im = imag(v(xdut.vint))
+wrdata noise_transfer.dat transfer_re transfer_im
+destroy
+
+* Powers in V^2, and a summary at every point, keep each device's share so
+* that the post script can add them up by block
+set sqrnoise
+noise v(xdut.vint) vsig dec 20 1 1k 1
+setplot noise1
+if length(frequency) < 61
+  echo "error: the noise sweep stopped early"
+  quit 1
+end
+wrdata noise_density.dat inoise_spectrum onoise_spectrum
+setplot noise2
+print all > noise_totals.txt
+.endc
+
+.end

@@ -1,0 +1,102 @@
+bobbridge sensitivity drift against 27 C and 1.2 V
+* ----------------------------------------------------------------------------
+* sensitivity.sp    sensitivity at the point and at 27 C, 1.2 V
+* ----------------------------------------------------------------------------
+
+.include spice/bb_channel.spice
+
+.param vdd = 1.2
+
+* ----------------------------------------------------------------------------
+* Supply, reference currents and matched bridge at mid code
+* ----------------------------------------------------------------------------
+
+VDD    vdd     0       {vdd}
+
+IREF   iref    0       10u
+RIREF  iref    0       10meg
+CIREF  iref    0       1p
+BPTAT  iptat   0       i = 10u*(temper+273.15)/300.15
+RPTAT  iptat   0       10meg
+CPTAT  iptat   0       1p
+
+BTEMP  tprobe  0       v = temper
+RTEMP  tprobe  0       1meg
+
+RSENS  sens    0       5k
+RREF   ref     0       5k
+
+RS6    vdd     ts6     1k
+RS5    0       ts5     1k
+RS4    0       ts4     1k
+RS3    0       ts3     1k
+RS2    0       ts2     1k
+RS1    0       ts1     1k
+RS0    0       ts0     1k
+RR6    vdd     tr6     1k
+RR5    0       tr5     1k
+RR4    0       tr4     1k
+RR3    0       tr3     1k
+RR2    0       tr2     1k
+RR1    0       tr1     1k
+RR0    0       tr0     1k
+
+* INIT for the first 200 ns of each run
+VINIT  inits   0       pwl(0 {vdd} 200n {vdd} 201n 0)
+RINIT  inits   init    1k
+
+XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 tr1 tr0
++    init ev_up ev_dn bb_channel
+
+* ----------------------------------------------------------------------------
+* +-0.5 mV at the point, then at 27 C and 1.2 V
+* ----------------------------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+set curplot = new
+set work = $curplot
+let r_zero = @rsens[resistance]
+let vdd_point = @vdd[dc]
+
+op
+set point = $curplot
+setplot $work
+let temp_point = {$point}.v(tprobe)
+destroy $point
+
+* place 1 is the point, place 2 the reference
+foreach place 1 2
+  if $place eq 2
+    option temp = 27
+    alter vdd dc = 1.2
+  end
+  op
+  set point = $curplot
+  setplot $work
+  let v_sens = {$point}.v(sens)
+  destroy $point
+
+  foreach signal 500 -500
+    let r_run = r_zero * (1 + $signal * 1u / v_sens)
+    alter rsens = $&r_run
+    save ev_up ev_dn
+    tran 1n 12.2u 0 1n
+    set point = $curplot
+    let n_last = length(time) - 1
+    let t_last = time[n_last]
+    if t_last < 12.19u
+      echo "error: the run at $signal uV ended at" $&t_last
+      quit 1
+    end
+    wrdata sensitivity_p$place.s$signal.dat v(ev_up) v(ev_dn)
+    setplot $work
+    destroy $point
+  end
+end
+
+echo "point: temp" $&temp_point "C, vdd" $&vdd_point "V"
+.endc
+
+.end
