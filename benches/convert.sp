@@ -5,7 +5,6 @@ bobbridge whole-channel conversion at +0.7 and -0.7 mV
 
 .include spice/bb_channel.spice
 
-.param vdd      = 1.2
 .param tclk     = {1/16.384e6}
 .param mismatch = 0.01
 
@@ -260,6 +259,7 @@ let count_pos = {$work}.count_pos
 let count_neg = {$work}.count_neg
 let offset_uv = {$work}.offset_uv
 let window_ms = 1024 * 61.03515625e-6
+setscale count_pos
 wrdata convert.dat count_pos count_neg offset_uv window_ms
 .endc
 

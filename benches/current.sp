@@ -5,7 +5,6 @@ bobbridge channel supply current while converting
 
 .include spice/bb_channel.spice
 
-.param vdd = 1.2
 
 * ----------------------------------------------------------------------------
 * Supply, reference currents and matched bridge at mid code

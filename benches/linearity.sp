@@ -5,7 +5,6 @@ bobbridge event-rate linearity of the whole channel
 
 .include spice/bb_channel.spice
 
-.param vdd = 1.2
 
 * ----------------------------------------------------------------------------
 * Supply, reference currents and matched bridge at mid code

@@ -5,7 +5,6 @@ bobbridge input noise of the channel from 1 Hz to 1 kHz
 
 .include spice/bb_channel.spice
 
-.param vdd      = 1.2
 .param mismatch = 0.01
 
 * KLU cannot run a noise analysis

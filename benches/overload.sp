@@ -5,10 +5,9 @@ bobbridge recovery of the reset loop from an overload
 
 .include spice/bb_channel.spice
 
-.param vdd        = 1.2
 .param trelease   = 200n
 .param tstep      = 4.2u
-.param tend       = 13.2u
+.param tend       = 14.5u
 .param treference = 8.5u
 
 .csparam trelease   = {trelease}
@@ -18,7 +17,7 @@ bobbridge recovery of the reset loop from an overload
 
 * The transient stops with 'timestep too small' at a dump in overload, where
 * VINT is pulled below ground. A 1 TOhm shunt on every node carries it through
-* and draws no more than 1 pA.
+* and draws about 1 pA per node.
 .option rshunt = 1e12
 
 * ----------------------------------------------------------------------------
@@ -117,6 +116,9 @@ let r_signal = r_zero * (1 + 0.5m / v_sens)
 let input_signal = v_sens * (r_signal / r_zero) - v_ref
 
 * overload at code 0, then code 64 and +0.5 mV from tstep on
+* RSENS takes its signal value at the step, so the run stops there, the
+* resistor is altered and the run resumes. The stop is deleted first,
+* otherwise it fires again at once.
 alter @vs6[pwl] = [ $&step_wave ]
 alter rsens = $&r_zero
 save ev_up ev_dn xdut.vint xdut.x
@@ -160,8 +162,11 @@ wrdata overload_reference.dat v(ev_up) v(ev_dn) v(xdut.vint) v(xdut.x)
 setplot $work
 destroy $point
 
-* one row for the post script
+* one row for the post script, with a scale of its own so that wrdata
+* does not print the first figure twice
 set curplot = new
+let row = 0
+setscale row
 let vdd_v = {$work}.high
 let release_s = {$work}.t_release
 let step_s = {$work}.t_step

@@ -5,7 +5,6 @@ bobbridge sensitivity drift against 27 C and 1.2 V
 
 .include spice/bb_channel.spice
 
-.param vdd = 1.2
 
 * ----------------------------------------------------------------------------
 * Supply, reference currents and matched bridge at mid code

@@ -5,7 +5,6 @@ bobbridge loop gain of the CTIA and the bias loops
 
 .include spice/bb_channel.spice
 
-.param vdd = 1.2
 
 * ----------------------------------------------------------------------------
 * Channel with its bench sources, INIT through 1 kOhm from level

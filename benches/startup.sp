@@ -5,7 +5,6 @@ bobbridge start-up of the bias and thresholds from a supply ramp
 
 .include spice/bb_channel.spice
 
-.param vdd   = 1.2
 .param tramp = 10u
 
 * ----------------------------------------------------------------------------
