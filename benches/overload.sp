@@ -20,6 +20,12 @@ bobbridge recovery of the reset loop from an overload
 * and draws about 1 pA per node.
 .option rshunt = 1e12
 
+* Without these hints the operating point does not converge at ss_cold, and
+* the transient starts from an unsettled bias with both trim DACs off.
+* Start-up from a supply ramp is the startup bench's concern.
+.nodeset v(iref)={vdd-0.67} v(xdut.vbp)={vdd-0.67} v(xdut.vbpc)={vdd-0.76}
++        v(xdut.xbias.vn)=0.36
+
 * ----------------------------------------------------------------------------
 * Supply, reference currents and matched bridge
 * ----------------------------------------------------------------------------
@@ -92,21 +98,28 @@ let t_end = tend
 let t_reference = treference
 
 * bridge voltages at codes 64 and 0
+* A failed operating point leaves no vectors, so the sentinels below stay
+* and stop the run.
+let v_sens = 0
+let v_ref = 0
+let v_overload = 0
 alter @vs6[pwl] = [ 0 $&high 1 $&high ]
 op
 set point = $curplot
 setplot $work
 let v_sens = {$point}.v(sens)
 let v_ref = {$point}.v(ref)
-destroy $point
 alter @vs6[pwl] = [ 0 0 1 0 ]
 op
 set point = $curplot
 setplot $work
 let v_overload = {$point}.v(sens) - {$point}.v(ref)
-destroy $point
-if v_sens < 0.3 | v_sens > 0.7
-  echo "error: the sensor leg sits at" $&v_sens "V"
+if v_sens < 0.3 | v_sens > 0.7 | v_ref < 0.3 | v_ref > 0.7
+  echo "error: the operating point at code 64 failed or is out of range"
+  quit 1
+end
+if v_overload > -5m | v_overload < -20m
+  echo "error: the operating point at code 0 failed or is out of range"
   quit 1
 end
 
@@ -121,6 +134,8 @@ let input_signal = v_sens * (r_signal / r_zero) - v_ref
 * otherwise it fires again at once.
 alter @vs6[pwl] = [ $&step_wave ]
 alter rsens = $&r_zero
+let t_stopped = 0
+let t_last = 0
 save ev_up ev_dn xdut.vint xdut.x
 stop when time > $&t_step
 tran 1n $&t_end 0 1n
@@ -148,6 +163,7 @@ destroy $point
 * reference: +0.5 mV from INIT
 alter @vs6[pwl] = [ 0 $&high 1 $&high ]
 alter rsens = $&r_signal
+let t_last = 0
 save ev_up ev_dn xdut.vint xdut.x
 tran 1n $&t_reference 0 1n
 set point = $curplot
