@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# convert.py    gain error and first event of the conversion bench
+# convert.py    trim search and signed conversions of the channel
 # ----------------------------------------------------------------------------
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,8 +15,48 @@ sys.path.insert(0, str(ROOT))
 from bobbridge.measure import crossing_times, gain_error_pct, read_table
 from bobbridge.report import emit
 
-SIGNAL_UV = 700.0
+SIGNAL_UV   = 700.0
+WINDOW_MS   = 1024 / 16.384e6 * 1e3
+RUN_END_S   = 68e-6
+TRIM_DECK   = ROOT / "benches" / "convert_trim.sp"
+CONVERT_DECK = ROOT / "benches" / "convert.sp"
 
+FAILURE = re.compile(r"^\s*(error\b|error:|fatal\b)|simulation\(s\) aborted|Timestep too small|"
+                     r"interrupted due to error|no such command|Unable to open", re.I | re.M)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def compose_deck(template, header, netlist, params, extra_includes=()):
+    """Template with the corner header, the cells and the given parameters."""
+    lines = template.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    title, body = lines[0], lines[1:]
+    head = [title, f'.include "{header}"', f'.include "{netlist}"']
+    head += [f'.include "{path}"' for path in extra_includes]
+    head += [f".param {name} = {value!r}" for name, value in params.items()]
+    return "\n".join(head + body) + "\n"
+
+
+def run_ngspice(deck_text, name, folder):
+    """Run one deck in batch mode, failing on any error in its log."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with log.open("w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    problem = FAILURE.search(text)
+    if status != 0 or problem:
+        where = problem.group(0).strip() if problem else f"exit status {status}"
+        raise RuntimeError(f"{name}: ngspice failed ({where}), see {log}")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 
 def first_event_up(table):
     """1 when the first event of the positive run is an up event."""
@@ -28,24 +70,60 @@ def first_event_up(table):
     return int(up.size > 0 and up[0] < down[0])
 
 
+def conversion_figures(trim, result, events_pos, vdd_v):
+    """Gain error and sign chain from the trim search and both conversions."""
+    for sign in ("pos", "neg"):
+        if result[f"end_{sign}"][0] < RUN_END_S * (1 - 1e-6):
+            raise ValueError(f"the {sign} run ended at {result[f'end_{sign}'][0]} s")
+        if result[f"done_{sign}"][0] < vdd_v / 2:
+            raise ValueError(f"DONE is low at the end of the {sign} run")
+        if result[f"ovf_{sign}"][0] > vdd_v / 2:
+            raise ValueError(f"OVF is set at the end of the {sign} run, inside the range")
+
+    offset_uv = trim["offset_uv"][0]
+    return {
+        "gain_error_pct": gain_error_pct(result["count_pos"][0], result["count_neg"][0], SIGNAL_UV,
+                                         offset_uv, WINDOW_MS),
+        "first_event_up": first_event_up(events_pos),
+        "count_pos": result["count_pos"][0],
+        "count_neg": result["count_neg"][0],
+        "offset_uv": offset_uv,
+        "trim_code": trim["trim_code"][0],
+        "gm_us": 1e6 * trim["gm_s"][0],
+    }
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("convert: SIGNOFF_DIR is not set", file=sys.stderr)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd_v = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as problem:
+        print(f"convert: sign-off environment incomplete ({problem})", file=sys.stderr)
         return 1
 
     try:
-        result = read_table(Path(folder) / "convert.dat")
-        events = read_table(Path(folder) / "convert_events.dat")
-        error = gain_error_pct(result["count_pos"][0], result["count_neg"][0], SIGNAL_UV,
-                               result["offset_uv"][0], result["window_ms"][0])
-        first = first_event_up(events)
-    except (KeyError, ValueError) as problem:
+        run_ngspice(compose_deck(TRIM_DECK, header, netlist, {}), "convert_trim", folder)
+        trim = read_table(folder / "convert_trim.dat")
+
+        params = {"trim_code": int(trim["trim_code"][0]), "r_zero": float(trim["r_sens_ohm"][0]),
+                  "v_sens": float(trim["v_sens"][0])}
+        channel = [ROOT / "spice" / "bb_channel.spice"]
+        run_ngspice(compose_deck(CONVERT_DECK, header, netlist, params, channel), "convert", folder)
+
+        figures = conversion_figures(trim, read_table(folder / "convert.dat"),
+                                     read_table(folder / "convert_events_pos.dat"), vdd_v)
+    except (KeyError, ValueError, RuntimeError, OSError) as problem:
         print(f"convert: {problem}", file=sys.stderr)
         return 1
 
-    emit("gain_error_pct", error)
-    emit("first_event_up", first)
+    for name, value in figures.items():
+        emit(name, value)
     return 0
 
 

@@ -50,10 +50,10 @@ XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 t
 
 .control
 save vdd#branch v(sens) v(ref) ev_up ev_dn
-tran 1n 10.2u 0 1n
+tran 1n 30u 0 1n
 let n_last = length(time) - 1
 let t_last = time[n_last]
-if t_last < 10.19u
+if t_last < 29.99u
   echo "error: the run ended at" $&t_last
   quit 1
 end
@@ -61,8 +61,8 @@ end
 meas tran third_up when v(ev_up)=0.6 rise=3
 let supply = -i(vdd)
 let bridge = v(sens) / @rsens[resistance] + v(ref) / @rref[resistance]
-meas tran supply_avg avg supply from=2u to=10.2u
-meas tran bridge_avg avg bridge from=2u to=10.2u
+meas tran supply_avg avg supply from=2u to=30u
+meas tran bridge_avg avg bridge from=2u to=30u
 let idd = 1e6 * (supply_avg - bridge_avg)
 let bridge_ua = 1e6 * bridge_avg
 echo "idd_ua = $&idd"

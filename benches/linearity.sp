@@ -66,6 +66,8 @@ foreach signal 1000 -1000 250
   let r_run = r_zero * (1 + $signal * 1u / v_sens)
   alter rsens = $&r_run
   save ev_up ev_dn
+  * Keep the step limit at 1 ns. A 2 ns limit moved the event period by 0.03 %
+  * against 1 ns and a 5 ns limit by 14 %, beyond the 0.01 % the rate needs.
   tran 1n 20.2u 0 1n
   set point = $curplot
   let n_last = length(time) - 1
@@ -74,7 +76,7 @@ foreach signal 1000 -1000 250
     echo "error: the run at $signal uV ended at" $&t_last
     quit 1
   end
-  wrdata linearity_$signal.dat v(ev_up) v(ev_dn)
+  wrdata linearity_{$signal}.dat v(ev_up) v(ev_dn)
   setplot $work
   destroy $point
 end

@@ -81,6 +81,8 @@ foreach place 1 2
     let r_run = r_zero * (1 + $signal * 1u / v_sens)
     alter rsens = $&r_run
     save ev_up ev_dn
+    * Keep the step limit at 1 ns. A 2 ns limit moved the event period by 0.03 %
+    * against 1 ns and a 5 ns limit by 14 %, beyond the 0.01 % the rate needs.
     tran 1n 12.2u 0 1n
     set point = $curplot
     let n_last = length(time) - 1
@@ -89,7 +91,7 @@ foreach place 1 2
       echo "error: the run at $signal uV ended at" $&t_last
       quit 1
     end
-    wrdata sensitivity_p$place.s$signal.dat v(ev_up) v(ev_dn)
+    wrdata sensitivity_p{$place}.s{$signal}.dat v(ev_up) v(ev_dn)
     setplot $work
     destroy $point
   end

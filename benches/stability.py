@@ -16,7 +16,36 @@ from bobbridge.measure import read_table
 from bobbridge.report import emit
 
 CTIA_LOOPS = ("track", "dump", "init")
-BIAS_LOOPS = ("tail", "diode", "cascode", "mirror")
+BIAS_LOOPS = ("tail",)
+
+# Copy, cell, split device, new ports, gate net in the cell and in the copy
+SPLITS = (
+    ("ctia_split", "bb_integrator", "xm1",  ("g",),        "x",  "g"),
+    ("bias_split", "bb_bias",       "xmt5", ("td", "tg"),  "td", "tg"),
+)
+
+
+# ----------------------------------------------------------------------------
+# Return ratio from double injection
+# ----------------------------------------------------------------------------
+
+def return_ratio(t_voltage, t_current):
+    """Middlebrook's return ratio from the voltage and current injection ratios.
+
+    t_voltage is -v_return / v_forward with a series voltage injected and
+    t_current is -i_return / i_forward with a shunt current injected, both
+    taken at one break. T = (Tv Ti - 1) / (Tv + Ti + 2).
+    """
+    t_voltage = np.asarray(t_voltage, dtype=complex)
+    t_current = np.asarray(t_current, dtype=complex)
+    if t_voltage.shape != t_current.shape or t_voltage.ndim != 1 or t_voltage.size == 0:
+        raise ValueError("voltage and current injection ratios must be equal 1-D arrays")
+    if not (np.all(np.isfinite(t_voltage)) and np.all(np.isfinite(t_current))):
+        raise ValueError("an injection ratio is not finite")
+    denominator = t_voltage + t_current + 2
+    if np.any(np.abs(denominator) < 1e-12 * (np.abs(t_voltage) + np.abs(t_current) + 2)):
+        raise ValueError("the injection ratios cancel, so the return ratio is undefined")
+    return (t_voltage * t_current - 1) / denominator
 
 
 # ----------------------------------------------------------------------------
@@ -75,8 +104,87 @@ def peak_db(ratio):
 
 
 # ----------------------------------------------------------------------------
+# Split copies against their cells
+# ----------------------------------------------------------------------------
+
+def read_subcircuits(text):
+    """Ports and element lines of every .subckt in a netlist, lower case."""
+    cells = {}
+    name = None
+    for raw in text.splitlines():
+        line = raw.strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            raise ValueError(f"continuation lines are not read: {raw.strip()!r}")
+        fields = line.split()
+        if fields[0] == ".subckt":
+            if name is not None:
+                raise ValueError(f"subcircuit {fields[1]} opens inside {name}")
+            name = fields[1]
+            cells[name] = (tuple(fields[2:]), [])
+        elif fields[0] == ".ends":
+            name = None
+        elif name is not None:
+            cells[name][1].append(tuple(fields))
+    return cells
+
+
+def check_split(cells, copy, cell, device, new_ports, old_gate, new_gate):
+    """Fail unless copy equals cell apart from the gate of one device."""
+    if cell not in cells:
+        raise ValueError(f"cell {cell} is not in the netlist")
+    if copy not in cells:
+        raise ValueError(f"split copy {copy} is not in the deck")
+    ports, lines = cells[cell]
+    copy_ports, copy_lines = cells[copy]
+    if copy_ports != ports + tuple(new_ports):
+        raise ValueError(f"{copy} has ports {copy_ports}, {cell} has {ports} plus {tuple(new_ports)}")
+
+    expected = []
+    found = 0
+    for fields in lines:
+        if fields[0] == device:
+            if len(fields) < 3 or fields[2] != old_gate:
+                raise ValueError(f"{device} in {cell} no longer has its gate on {old_gate}")
+            fields = fields[:2] + (new_gate,) + fields[3:]
+            found += 1
+        expected.append(fields)
+    if found != 1:
+        raise ValueError(f"{device} appears {found} times in {cell}")
+    if sorted(expected) != sorted(copy_lines):
+        missing = sorted(set(expected) - set(copy_lines))[:1]
+        extra = sorted(set(copy_lines) - set(expected))[:1]
+        raise ValueError(f"{copy} differs from {cell}: missing {missing}, extra {extra}")
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+
+def stability_figures(table):
+    """Worst margin and each loop's margin, unity frequency or peak gain."""
+    freq_hz = table["frequency"]
+    figures = []
+    margins = {}
+    for loop in CTIA_LOOPS + BIAS_LOOPS:
+        t_voltage = table[f"{loop}_tv_re"] + 1j * table[f"{loop}_tv_im"]
+        t_current = table[f"{loop}_ti_re"] + 1j * table[f"{loop}_ti_im"]
+        ratio = return_ratio(t_voltage, t_current)
+        margin, unity_hz = loop_margin(freq_hz, ratio)
+        if margin is None:
+            figures.append((f"peak_{loop}_db", peak_db(ratio)))
+        else:
+            margins[loop] = margin
+            figures.append((f"pm_{loop}_deg", margin))
+            figures.append((f"unity_{loop}_hz", unity_hz))
+
+    # A loop whose |T| never reaches one is stable by the small-gain rule and
+    # has no phase margin, so it is shown by its peak gain instead.
+    if not any(loop in margins for loop in CTIA_LOOPS):
+        raise ValueError("no CTIA state reaches unity loop gain")
+    return [("phase_margin_deg", min(margins.values()))] + figures
+
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -84,34 +192,22 @@ def main():
         print("stability: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
-    figures = []
-    margins = {}
     try:
-        table = read_table(Path(folder) / "stability.dat")
-        freq_hz = table["frequency"]
-        for loop in CTIA_LOOPS + BIAS_LOOPS:
-            ratio = table[f"{loop}_re"] + 1j * table[f"{loop}_im"]
-            margin, unity_hz = loop_margin(freq_hz, ratio)
-            if margin is None:
-                figures.append((f"peak_{loop}_db", peak_db(ratio)))
-            else:
-                margins[loop] = margin
-                figures.append((f"pm_{loop}_deg", margin))
-                figures.append((f"unity_{loop}_hz", unity_hz))
+        folder = Path(folder)
+        texts = []
+        for name in ("cells.spice", "run.sp"):
+            try:
+                texts.append((folder / name).read_text())
+            except OSError as error:
+                raise ValueError(f"cannot read {name}: {error.strerror}") from None
+        cells = read_subcircuits("\n".join(texts))
+        for split in SPLITS:
+            check_split(cells, *split)
+        figures = stability_figures(read_table(folder / "stability.dat"))
     except (KeyError, ValueError) as problem:
         print(f"stability: {problem}", file=sys.stderr)
         return 1
 
-    # A loop whose |T| never reaches one is stable by the small-gain rule and
-    # has no phase margin, so it is shown by its peak gain instead.
-    if not any(loop in margins for loop in CTIA_LOOPS):
-        print("stability: no CTIA state reaches unity loop gain", file=sys.stderr)
-        return 1
-
-    emit("phase_margin_deg", min(margins.values()))
-    bias = [margins[loop] for loop in BIAS_LOOPS if loop in margins]
-    if bias:
-        emit("pm_bias_deg", min(bias))
     for name, value in figures:
         emit(name, value)
     return 0

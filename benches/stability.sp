@@ -1,138 +1,191 @@
-bobbridge loop gain of the CTIA and the bias loops
+bobbridge return ratios of the CTIA and bias loops
 * ----------------------------------------------------------------------------
 * stability.sp    return ratios of the CTIA and bias loops
 * ----------------------------------------------------------------------------
 
-.include spice/bb_channel.spice
-
-
 * ----------------------------------------------------------------------------
-* Channel with its bench sources, INIT through 1 kOhm from level
+* Loop cells with one net split for the probe
 * ----------------------------------------------------------------------------
 
-.subckt loop_channel vdd level
+* M1's gate and MT5's gate share a net with the rest of their loop inside the
+* cell, so each loop is broken in a copy of its cell. The post script fails the
+* run unless each copy matches the cell line for line apart from that gate.
 
-IREF   iref    0       10u
-RIREF  iref    0       10meg
-CIREF  iref    0       1p
-BPTAT  iptat   0       i = 10u*(temper+273.15)/300.15
-RPTAT  iptat   0       10meg
-CPTAT  iptat   0       1p
+.subckt ctia_split VDD VSS X VINT INIT IN_INT G
+XM1 VINT G VSS VSS sg13_lv_nmos w=8u l=2u ng=8 m=1
+XMPL PL IN_INT VDD VDD sg13_lv_pmos w=160u l=2u ng=16 m=1
+XMPLC VINT IN_INT PL VDD sg13_lv_pmos w=40u l=2u ng=8 m=1
+XMPB PB IN_INT VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=1
+XMPBC IN_INT IN_INT PB VDD sg13_lv_pmos w=5u l=2u ng=1 m=1
+XCINT X VINT cap_cmim w=22.5u l=22.5u m=1
+XCPB VINT VSS cparasitic C=60f
+XCPX X VSS cparasitic C=20f
+XMIN X INIT VINT VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMIP X INITB VINT VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMII1 INITB INIT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMII2 INITB INIT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XCW1 IN_INT VSS cparasitic C=10f
+.ends ctia_split
 
-VRET   ret     0       0
-RSENS  sens    ret     5k
-RREF   ref     ret     5k
-
-* mid code 64
-RS6    vdd     ts6     1k
-RS5    0       ts5     1k
-RS4    0       ts4     1k
-RS3    0       ts3     1k
-RS2    0       ts2     1k
-RS1    0       ts1     1k
-RS0    0       ts0     1k
-RR6    vdd     tr6     1k
-RR5    0       tr5     1k
-RR4    0       tr4     1k
-RR3    0       tr3     1k
-RR2    0       tr2     1k
-RR1    0       tr1     1k
-RR0    0       tr0     1k
-
-RINIT  level   init    1k
-
-XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 tr1 tr0
-+    init ev_up ev_dn bb_channel
-
-.ends loop_channel
+.subckt bias_split VDD VSS IREF IPTAT VBP VBPC ITAIL IP_OTA IN_OTA IN_INT IP_CMP IN_CMP IP_THR IN_THR IN_DLY TD TG
+XRREF VDD sref VSS rppd w=2u l=102.3u m=1 b=0
+XMREF nref IREF sref VDD sg13_lv_pmos w=135u l=6u ng=30 m=1
+XMREFC IREF VBPC nref VDD sg13_lv_pmos w=270u l=0.5u ng=270 m=1
+XRVBP IREF VBP VSS rppd w=5u l=2u m=1 b=0
+XMCB VBPC VBPC sref VDD sg13_lv_pmos w=2.7u l=6u ng=1 m=1
+XNCB VBPC VN VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1
+XMVN nvn IREF sref VDD sg13_lv_pmos w=67.5u l=6u ng=15 m=1
+XMVNC VN VBPC nvn VDD sg13_lv_pmos w=135u l=0.5u ng=135 m=1
+XNVN VN VN VSS VSS sg13_lv_nmos w=10u l=10u ng=5 m=1
+XNINOTA IN_OTA VN VSS VSS sg13_lv_nmos w=10u l=10u ng=5 m=1
+XNININT IN_INT VN VSS VSS sg13_lv_nmos w=10u l=10u ng=5 m=1
+XNINCMP IN_CMP VN VSS VSS sg13_lv_nmos w=10u l=10u ng=5 m=1
+XNINTHR IN_THR VN VSS VSS sg13_lv_nmos w=10u l=10u ng=5 m=1
+XNINDLY IN_DLY VN VSS VSS sg13_lv_nmos w=10u l=10u ng=5 m=1
+XNIP vip VN VSS VSS sg13_lv_nmos w=4u l=10u ng=2 m=1
+XMIP vip vip VDD VDD sg13_lv_pmos w=8u l=6u ng=2 m=1
+XMIPOTA IP_OTA vip VDD VDD sg13_lv_pmos w=20u l=6u ng=5 m=1
+XMIPCMP IP_CMP vip VDD VDD sg13_lv_pmos w=20u l=6u ng=5 m=1
+XMIPTHR IP_THR vip VDD VDD sg13_lv_pmos w=20u l=6u ng=5 m=1
+XMP1 IPTAT IPTAT VDD VDD sg13_lv_pmos w=1200u l=3u ng=60 m=1
+XMPC np IPTAT VDD VDD sg13_lv_pmos w=120u l=3u ng=6 m=1
+XNP np np VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1
+XNPS tc np VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1
+XMT5 ts tg VDD VDD sg13_lv_pmos w=40u l=0.5u ng=4 m=1
+XMT4 td IPTAT ts ts sg13_lv_pmos w=700u l=3u ng=35 m=1
+XNT4 td VN VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1
+XMT2 tc tc ts ts sg13_lv_pmos w=1800u l=3u ng=90 m=1
+XMTO ITAIL tc VDD VDD sg13_lv_pmos w=6480u l=3u ng=324 m=1
+XCT VDD tdz cap_cmim w=63u l=63u m=1
+XRZ tdz td VSS rppd w=0.5u l=80u m=1 b=0
+XCWVBP VBP VSS cparasitic C=50f
+XCWVBPC VBPC VSS cparasitic C=50f
+XCWIREF IREF VSS cparasitic C=20f
+XCWIPTAT IPTAT VSS cparasitic C=20f
+XCWITAIL ITAIL VSS cparasitic C=20f
+XCWVN VN VSS cparasitic C=20f
+XCWVIP vip VSS cparasitic C=20f
+.ends bias_split
 
 * ----------------------------------------------------------------------------
-* Supply and test signal
+* Supply and input common mode
 * ----------------------------------------------------------------------------
 
 VDD    vdd     0       {vdd}
-VAC    drive   0       dc 0 ac 1
+VCM    cm      0       0.5
 
 * ----------------------------------------------------------------------------
-* CTIA loop, two copies per state
+* CTIA loop, probed between X and the gate of M1
 * ----------------------------------------------------------------------------
 
-* The loop X -> M1 -> VINT -> CINT -> X cannot be cut, so each state gets two
-* identical channels. One has X driven and gives A = v(vint)/v(x), the other
-* has VINT driven and gives beta = v(x)/v(vint), and T = -A*beta. This is
-* exact when X and VINT are coupled only through CINT, the gm and Cgd of M1
-* and the INIT switch, with every other block loading one node or the other.
-* The inductor holds VINT at X for DC, as INIT would, and the 1 F capacitor
-* carries the drive without moving the operating point.
+* Every state has its own bias, OTA, reset capacitor, threshold and
+* comparators as loads. The inductor holds VINT at X for DC, as the reset
+* loop does on average, and opens above 1 mHz.
 
-XTRACKX vdd 0   loop_channel
-XTRACKV vdd 0   loop_channel
-XDUMPX  vdd 0   loop_channel
-XDUMPV  vdd 0   loop_channel
-XINITX  vdd vdd loop_channel
-XINITV  vdd vdd loop_channel
+* track
+IREF_track   iref_track   0   10u
+RIREF_track  iref_track   0   10meg
+CIREF_track  iref_track   0   1p
+BPTAT_track  iptat_track  0   i = 10u*(temper+273.15)/300.15
+RPTAT_track  iptat_track  0   10meg
+CPTAT_track  iptat_track  0   1p
+RSENS_track  sens_track   cm  5k
+RREF_track   ref_track    cm  5k
+RINIT_track  0      init_track 1k
 
-LTRACKX xtrackx.xdut.vint xtrackx.xdut.x    1e12
-CTRACKX drive             xtrackx.xdut.x    1
-LTRACKV xtrackv.xdut.vint xtrackv.xdut.x    1e12
-CTRACKV drive             xtrackv.xdut.vint 1
-LDUMPX  xdumpx.xdut.vint  xdumpx.xdut.x     1e12
-CDUMPX  drive             xdumpx.xdut.x     1
-LDUMPV  xdumpv.xdut.vint  xdumpv.xdut.x     1e12
-CDUMPV  drive             xdumpv.xdut.vint  1
-LINITX  xinitx.xdut.vint  xinitx.xdut.x     1e12
-CINITX  drive             xinitx.xdut.x     1
-LINITV  xinitv.xdut.vint  xinitv.xdut.x     1e12
-CINITV  drive             xinitv.xdut.vint  1
+XBIAS_track vdd 0 iref_track iptat_track vbp_track vbpc_track itail_track ipota_track inota_track inint_track
++ ipcmp_track incmp_track vzero_track inthr_track indly_track bb_bias
+XOTA_track  vdd 0 sens_track ref_track x_track vzero_track itail_track ipota_track inota_track bb_ota
+XINT_track  vdd 0 x_track vint_track init_track inint_track g_track ctia_split
+XRST_track  vdd 0 x_track vint_track vzero_track up_track dn_track evup_track evdn_track indly_track bb_resetcap
+XTHR_track  vdd 0 vzero_track vthhi_track vthlo_track inthr_track bb_threshold
+XCMPN_track vdd 0 vint_track vthhi_track up_track ipcmp_track bb_comparator_n
+XCMPP_track vdd 0 vthlo_track vint_track dn_track incmp_track bb_comparator_p
 
-* Dump state: bb_resetcap holds its switches in track at DC, so C_r is placed
-* on X by the bench through a transmission gate sized as the dump switch.
-XDXN    xdumpx.xdut.x vdd  dumpx_a 0   sg13_lv_nmos w=2u l=0.13u ng=1
-XDXP    xdumpx.xdut.x 0    dumpx_a vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XDXC    dumpx_a 0          cap_cmim w=22.5u l=22.5u
-XDVN    xdumpv.xdut.x vdd  dumpv_a 0   sg13_lv_nmos w=2u l=0.13u ng=1
-XDVP    xdumpv.xdut.x 0    dumpv_a vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XDVC    dumpv_a 0          cap_cmim w=22.5u l=22.5u
+LHOLD_track vint_track x_track 1e12
+VPRB_track  x_track g_track dc 0 ac 1
+IINJ_track  0 g_track dc 0 ac 0
+
+* dump
+IREF_dump   iref_dump   0   10u
+RIREF_dump  iref_dump   0   10meg
+CIREF_dump  iref_dump   0   1p
+BPTAT_dump  iptat_dump  0   i = 10u*(temper+273.15)/300.15
+RPTAT_dump  iptat_dump  0   10meg
+CPTAT_dump  iptat_dump  0   1p
+RSENS_dump  sens_dump   cm  5k
+RREF_dump   ref_dump    cm  5k
+RINIT_dump  0      init_dump 1k
+
+XBIAS_dump vdd 0 iref_dump iptat_dump vbp_dump vbpc_dump itail_dump ipota_dump inota_dump inint_dump
++ ipcmp_dump incmp_dump vzero_dump inthr_dump indly_dump bb_bias
+XOTA_dump  vdd 0 sens_dump ref_dump x_dump vzero_dump itail_dump ipota_dump inota_dump bb_ota
+XINT_dump  vdd 0 x_dump vint_dump init_dump inint_dump g_dump ctia_split
+XRST_dump  vdd 0 x_dump vint_dump vzero_dump up_dump dn_dump evup_dump evdn_dump indly_dump bb_resetcap
+XTHR_dump  vdd 0 vzero_dump vthhi_dump vthlo_dump inthr_dump bb_threshold
+XCMPN_dump vdd 0 vint_dump vthhi_dump up_dump ipcmp_dump bb_comparator_n
+XCMPP_dump vdd 0 vthlo_dump vint_dump dn_dump incmp_dump bb_comparator_p
+
+LHOLD_dump vint_dump x_dump 1e12
+VPRB_dump  x_dump g_dump dc 0 ac 1
+IINJ_dump  0 g_dump dc 0 ac 0
+* The switch gates are held by the bench in their dump levels, because the
+* phase generator returns to track at DC.
+VTRK_dump   xrst_dump.trk   0   0
+VTRKB_dump  xrst_dump.trkb  0   {vdd}
+VDMP_dump   xrst_dump.dmp   0   {vdd}
+VDMPB_dump  xrst_dump.dmpb  0   0
+
+* init
+IREF_init   iref_init   0   10u
+RIREF_init  iref_init   0   10meg
+CIREF_init  iref_init   0   1p
+BPTAT_init  iptat_init  0   i = 10u*(temper+273.15)/300.15
+RPTAT_init  iptat_init  0   10meg
+CPTAT_init  iptat_init  0   1p
+RSENS_init  sens_init   cm  5k
+RREF_init   ref_init    cm  5k
+RINIT_init  vdd    init_init 1k
+
+XBIAS_init vdd 0 iref_init iptat_init vbp_init vbpc_init itail_init ipota_init inota_init inint_init
++ ipcmp_init incmp_init vzero_init inthr_init indly_init bb_bias
+XOTA_init  vdd 0 sens_init ref_init x_init vzero_init itail_init ipota_init inota_init bb_ota
+XINT_init  vdd 0 x_init vint_init init_init inint_init g_init ctia_split
+XRST_init  vdd 0 x_init vint_init vzero_init up_init dn_init evup_init evdn_init indly_init bb_resetcap
+XTHR_init  vdd 0 vzero_init vthhi_init vthlo_init inthr_init bb_threshold
+XCMPN_init vdd 0 vint_init vthhi_init up_init ipcmp_init bb_comparator_n
+XCMPP_init vdd 0 vthlo_init vint_init dn_init incmp_init bb_comparator_p
+
+LHOLD_init vint_init x_init 1e12
+VPRB_init  x_init g_init dc 0 ac 1
+IINJ_init  0 g_init dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Bias loops, INIT asserted
+* T^2 tail loop of the bias, probed at the gate of MT5
 * ----------------------------------------------------------------------------
 
-* bb_bias holds these loops, each taken between one pair of nodes:
-*   tail      td -> MT5 -> ts -> MT4 -> td (translinear T^2 tail)
-*   diode     IREF -> MREF -> nref -> MREFC -> IREF (cascoded diode)
-*   cascode   VBPC -> MVNC -> VN -> NCB -> VBPC (cascode gate bias)
-*   mirror    IREF -> MVN -> VN -> NCB -> VBPC -> MREFC -> IREF
-* The diode and cascode loops are measured with VBPC and IREF held at AC
-* ground, and the mirror loop with both of them closed, so the three return
-* ratios factor the determinant of the reference branch. Every other
-* feedback in the block is a single diode-connected device.
+IREF_tail   iref_tail   0   10u
+RIREF_tail  iref_tail   0   10meg
+CIREF_tail  iref_tail   0   1p
+BPTAT_tail  iptat_tail  0   i = 10u*(temper+273.15)/300.15
+RPTAT_tail  iptat_tail  0   10meg
+CPTAT_tail  iptat_tail  0   1p
+RSENS_tail  sens_tail   cm  5k
+RREF_tail   ref_tail    cm  5k
+RINIT_tail  0           init_tail 1k
 
-XTAILD  vdd vdd loop_channel
-XTAILS  vdd vdd loop_channel
-XDIODEI vdd vdd loop_channel
-XDIODEN vdd vdd loop_channel
-XCASCB  vdd vdd loop_channel
-XCASCN  vdd vdd loop_channel
-XMIRRI  vdd vdd loop_channel
-XMIRRB  vdd vdd loop_channel
+XBIAS_tail vdd 0 iref_tail iptat_tail vbp_tail vbpc_tail itail_tail ipota_tail inota_tail inint_tail
++ ipcmp_tail incmp_tail vzero_tail inthr_tail indly_tail td_tail tg_tail bias_split
+XOTA_tail  vdd 0 sens_tail ref_tail x_tail vzero_tail itail_tail ipota_tail inota_tail bb_ota
+XINT_tail  vdd 0 x_tail vint_tail init_tail inint_tail bb_integrator
+XTHR_tail  vdd 0 vzero_tail vthhi_tail vthlo_tail inthr_tail bb_threshold
+LHOLD_tail vint_tail x_tail 1e12
 
-CTAILD  drive xtaild.xdut.xbias.td   1
-CTAILS  drive xtails.xdut.xbias.ts   1
-CDIODEI drive xdiodei.iref           1
-CDIODEN drive xdioden.xdut.xbias.nref 1
-CCASCB  drive xcascb.xdut.vbpc       1
-CCASCN  drive xcascn.xdut.xbias.vn   1
-CMIRRI  drive xmirri.iref            1
-CMIRRB  drive xmirrb.xdut.vbpc       1
-
-CKDIODEI xdiodei.xdut.vbpc 0 1
-CKDIODEN xdioden.xdut.vbpc 0 1
-CKCASCB  xcascb.iref       0 1
-CKCASCN  xcascn.iref       0 1
+VPRB_tail  td_tail tg_tail dc 0 ac 1
+IINJ_tail  0 tg_tail dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Operating point check, then the sweep
+* Operating point, then voltage and current injection
 * ----------------------------------------------------------------------------
 
 .control
@@ -142,62 +195,54 @@ let high = @vdd[dc]
 
 op
 let bad = 0
-foreach copy xtrackx xtrackv xdumpx xdumpv
-  let cmp_up = v({$copy}.xdut.cmp_up)
-  let cmp_dn = v({$copy}.xdut.cmp_dn)
-  let track = v({$copy}.xdut.xrst.trk)
-  let dump = v({$copy}.xdut.xrst.dmp)
-  if cmp_up > high/2 | cmp_dn > high/2 | track < high/2 | dump > high/2
-    echo "error: $copy is not in its quiescent track state"
-    let bad = 1
-  end
-end
-foreach copy xtrackx xtrackv xdumpx xdumpv xinitx xinitv xtaild xtails xdiodei xdioden xcascb xcascn xmirri xmirrb
-  let level_x = v({$copy}.xdut.x)
-  let level_vint = v({$copy}.xdut.vint)
+foreach state track dump init tail
+  let level_x = v(x_{$state})
+  let level_vint = v(vint_{$state})
+  echo "$state X at" $&level_x "VINT at" $&level_vint
   if abs(level_x - level_vint) > 1m | level_x < 0.2 | level_x > high - 0.2
-    echo "error: $copy has X at" $&level_x "and VINT at" $&level_vint
+    echo "error: $state has X outside its integrating range"
     let bad = 1
   end
 end
-let level_x = v(xtrackx.xdut.x)
-let level_hi = v(xtrackx.xdut.vth_hi)
-let level_lo = v(xtrackx.xdut.vth_lo)
-echo "X at" $&level_x "  VTH_HI at" $&level_hi "  VTH_LO at" $&level_lo
+if v(up_track) > high/2 | v(dn_track) > high/2 | v(xrst_track.trk) < high/2 | v(xrst_track.dmp) > high/2
+  echo "error: the track state is not quiescent"
+  let bad = 1
+end
 if bad > 0
   quit 1
 end
 destroy
 
+* voltage injection
 ac dec 20 1 10g
 if length(frequency) < 200
-  echo "error: the AC sweep stopped early"
+  echo "error: the voltage-injection sweep stopped early"
   quit 1
 end
+foreach state track dump init
+  let tv_{$state} = -v(x_{$state}) / v(g_{$state})
+end
+let tv_tail = -v(td_tail) / v(tg_tail)
 
-let t_track = -v(xtrackx.xdut.vint)/v(xtrackx.xdut.x) * v(xtrackv.xdut.x)/v(xtrackv.xdut.vint)
-let t_dump  = -v(xdumpx.xdut.vint)/v(xdumpx.xdut.x) * v(xdumpv.xdut.x)/v(xdumpv.xdut.vint)
-let t_init  = -v(xinitx.xdut.vint)/v(xinitx.xdut.x) * v(xinitv.xdut.x)/v(xinitv.xdut.vint)
-let t_tail  = -v(xtaild.xdut.xbias.ts)/v(xtaild.xdut.xbias.td) * v(xtails.xdut.xbias.td)/v(xtails.xdut.xbias.ts)
-let t_diode = -v(xdiodei.xdut.xbias.nref)/v(xdiodei.iref) * v(xdioden.iref)/v(xdioden.xdut.xbias.nref)
-let t_cascode = -v(xcascb.xdut.xbias.vn)/v(xcascb.xdut.vbpc) * v(xcascn.xdut.vbpc)/v(xcascn.xdut.xbias.vn)
-let t_mirror = -v(xmirri.xdut.vbpc)/v(xmirri.iref) * v(xmirrb.iref)/v(xmirrb.xdut.vbpc)
-
-let track_re   = real(t_track)
-let track_im   = imag(t_track)
-let dump_re    = real(t_dump)
-let dump_im    = imag(t_dump)
-let init_re    = real(t_init)
-let init_im    = imag(t_init)
-let tail_re    = real(t_tail)
-let tail_im    = imag(t_tail)
-let diode_re   = real(t_diode)
-let diode_im   = imag(t_diode)
-let cascode_re = real(t_cascode)
-let cascode_im = imag(t_cascode)
-let mirror_re  = real(t_mirror)
-let mirror_im  = imag(t_mirror)
-wrdata stability.dat track_re track_im dump_re dump_im init_re init_im tail_re tail_im diode_re diode_im cascode_re cascode_im mirror_re mirror_im
+* current injection
+foreach state track dump init tail
+  alter vprb_{$state} acmag = 0
+  alter iinj_{$state} acmag = 1
+end
+ac dec 20 1 10g
+if length(frequency) < 200
+  echo "error: the current-injection sweep stopped early"
+  quit 1
+end
+foreach state track dump init tail
+  let ti_{$state} = -i(vprb_{$state}) / (i(vprb_{$state}) + 1)
+  let tv_{$state} = ac1.tv_{$state}
+  let {$state}_tv_re = real(tv_{$state})
+  let {$state}_tv_im = imag(tv_{$state})
+  let {$state}_ti_re = real(ti_{$state})
+  let {$state}_ti_im = imag(ti_{$state})
+end
+wrdata stability.dat track_tv_re track_tv_im track_ti_re track_ti_im dump_tv_re dump_tv_im dump_ti_re dump_ti_im init_tv_re init_tv_im init_ti_re init_ti_im tail_tv_re tail_tv_im tail_ti_re tail_ti_im
 .endc
 
 .end

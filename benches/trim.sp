@@ -52,13 +52,16 @@ RREF   ref     vss     5k
 * Trim codes through 1 kOhm
 * ----------------------------------------------------------------------------
 
-VS0    cs0     vss     0
-VS1    cs1     vss     0
-VS2    cs2     vss     0
-VS3    cs3     vss     0
-VS4    cs4     vss     0
-VS5    cs5     vss     0
-VS6    cs6     vss     0
+* The code is one swept source, decoded into bit levels, so a single DC
+* sweep steps through every code from the previous solution.
+VCODE  code    vss     0
+BS0    cs0     vss     v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+BS1    cs1     vss     v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+BS2    cs2     vss     v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+BS3    cs3     vss     v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+BS4    cs4     vss     v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+BS5    cs5     vss     v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+BS6    cs6     vss     v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
 RS0    cs0     bs0     1k
 RS1    cs1     bs1     1k
 RS2    cs2     bs2     1k
@@ -82,44 +85,26 @@ RR6    vdd     br6     1k
 
 .control
 * Newton alone never settles the translinear loop from zero, so go straight
-* to gmin stepping and save about a quarter of the run time
+* to gmin stepping for the first point
 option noopiter
 set wr_singlescale
 set wr_vecnames
 
-set curplot = new
-set sweep = $curplot
-let code = vector(128)
-setscale code
-let i_sens = vector(128) * 0 - 1
-let high = @vdd[dc]
+op
+let iptat_ua = 1e6 * i(vptat)
+echo "IPTAT sink at this temperature (uA):" $&iptat_ua
 
-let k = 0
-while k < 128
-  foreach bit 0 1 2 3 4 5 6
-    let level = high * (floor(k / 2^$bit) - 2 * floor(k / 2^($bit + 1)))
-    alter vs$bit dc = level
-  end
-  op
-  set point = $curplot
-  setplot $sweep
-  * a point that did not converge leaves no vector, so its -1 stays in place
-  let i_sens[k] = {$point}.i(visens)
-  if k = 64
-    let iptat_ua = 1e6 * {$point}.i(vptat)
-    echo "IPTAT sink at this temperature (uA):" $&iptat_ua
-  end
-  destroy $point
-  let k = k + 1
-end
+dc vcode 0 127 1
 
-* one failed point voids the run, so no table is written
-let worst = vecmin(i_sens)
-if worst <= 0
-  echo "error: an operating point of the code sweep failed"
+* a sweep that stops early leaves fewer than 128 points and voids the run
+let points = length(i(visens))
+if points < 128
+  echo "error: the code sweep stopped after" $&points "points"
   quit 1
 end
-wrdata trim.dat i_sens
+let i_sens = i(visens)
+let code = v(code)
+wrdata trim.dat code i_sens
 .endc
 
 .end

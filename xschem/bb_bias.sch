@@ -23,12 +23,16 @@ C {opin.sym} -900 -380 0 0 {name=p13 lab=IP_THR sim_pinnumber=13}
 C {opin.sym} -900 -340 0 0 {name=p14 lab=IN_THR sim_pinnumber=14}
 C {opin.sym} -900 -300 0 0 {name=p15 lab=IN_DLY sim_pinnumber=15}
 T {FLAT REFERENCE} 0 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MREF l=46u w=81u ng=270 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RREF w=2u l=102.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -830 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 -770 0 1 {name=l124 sig_type=std_logic lab=sref}
+T {16 uA at the drop of the trim legs' degeneration} 40 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MREF l=6u w=135u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=sref}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {270 DAC units, 10 uA} 60 -520 0 0 0.2 0.2 {}
+T {270 DAC units at the main source density, 10 uA} 60 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=MREFC l=0.5u w=270u ng=270 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -380 0 1 {name=l5 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 -350 0 0 {name=l6 sig_type=std_logic lab=VBPC}
@@ -39,8 +43,8 @@ C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RVBP w=5u l=2u model=rppd body=VSS spice
 C {lab_pin.sym} 0 -180 0 1 {name=l9 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 0 -120 0 1 {name=l10 sig_type=std_logic lab=VBP}
 T {about 100 Ohm, carries the DAC gate leakage} 40 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MCB l=46u w=5.1u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -530 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MCB l=6u w=2.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -530 0 1 {name=l11 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 380 -500 0 0 {name=l12 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 420 -470 0 1 {name=l13 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 420 -500 0 1 {name=l14 sig_type=std_logic lab=VDD}
@@ -52,8 +56,8 @@ C {lab_pin.sym} 420 -270 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -300 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {1 uA} 460 -320 0 0 0.2 0.2 {}
 T {FLAT OUTPUTS} 800 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MVN l=46u w=40.5u ng=135 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -530 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MVN l=6u w=67.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -530 0 1 {name=l19 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 780 -500 0 0 {name=l20 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 820 -470 0 1 {name=l21 sig_type=std_logic lab=nvn}
 C {lab_pin.sym} 820 -500 0 1 {name=l22 sig_type=std_logic lab=VDD}
@@ -186,9 +190,13 @@ C {lab_pin.sym} 1980 250 0 0 {name=l104 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 2020 280 0 1 {name=l105 sig_type=std_logic lab=ITAIL}
 C {lab_pin.sym} 2020 250 0 1 {name=l106 sig_type=std_logic lab=VDD}
 T {sets 23 uA at 27 C} 2060 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 150 0 0 {name=CT model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 150 0 0 {name=CT model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 120 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1600 180 0 1 {name=l108 sig_type=std_logic lab=td}
+C {lab_pin.sym} 1600 180 0 1 {name=l108 sig_type=std_logic lab=tdz}
+C {sg13g2_pr/rppd.sym} 1800 150 0 0 {name=RZ w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 120 0 1 {name=l125 sig_type=std_logic lab=tdz}
+C {lab_pin.sym} 1800 180 0 1 {name=l126 sig_type=std_logic lab=td}
+T {zero near crossover, 60 deg at every corner} 1840 130 0 0 0.2 0.2 {}
 T {loop compensation} 1640 130 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 850 0 0 {name=CWVBP model=cparasitic C=50f spiceprefix=X}

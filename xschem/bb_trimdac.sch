@@ -21,43 +21,47 @@ C {ipin.sym} -700 -460 0 0 {name=p11 lab=B2 sim_pinnumber=11}
 C {ipin.sym} -700 -420 0 0 {name=p12 lab=B1 sim_pinnumber=12}
 C {ipin.sym} -700 -380 0 0 {name=p13 lab=B0 sim_pinnumber=13}
 T {FIXED SOURCE} 0 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MS l=46u w=790.8u ng=2636 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MS l=6u w=1318u ng=293 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=sd}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {2636 units of 37 nA, 97.63 uA} 60 -520 0 0 0.2 0.2 {}
+T {2636 units of 37 nA at the bit density, short L keeps VBP light} 60 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=MC l=0.5u w=2636u ng=2636 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -380 0 1 {name=l5 sig_type=std_logic lab=cm}
 C {lab_pin.sym} -20 -350 0 0 {name=l6 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 20 -320 0 1 {name=l7 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 20 -350 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {cascode} 60 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RDEG w=6u l=48u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -830 0 1 {name=l243 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 -770 0 1 {name=l244 sig_type=std_logic lab=sd}
+T {about 2 kOhm at 0.21 V, large area for low flicker noise} 40 -820 0 0 0.2 0.2 {}
 T {BINARY BITS} 400 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MS0 l=46u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -530 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MS0 l=20.7u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -530 0 1 {name=l9 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 380 -500 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 420 -470 0 1 {name=l11 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 420 -500 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {one unit, 37 nA} 460 -520 0 0 0.2 0.2 {}
+T {one unit, 37 nA, L matched to the main source current} 460 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -350 0 0 {name=MC0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -380 0 1 {name=l13 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 380 -350 0 0 {name=l14 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 420 -320 0 1 {name=l15 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 420 -350 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {cascode} 460 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MO0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MO0 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l17 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 280 -200 0 0 {name=l18 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 320 -170 0 1 {name=l19 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 320 -200 0 1 {name=l20 sig_type=std_logic lab=c0}
-T {to OUT when set} 360 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MD0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {to OUT when set, long L against hot leakage} 360 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MD0 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l21 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 480 -200 0 0 {name=l22 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 520 -170 0 1 {name=l23 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 520 -200 0 1 {name=l24 sig_type=std_logic lab=c0}
-T {to DUMP when clear} 560 -220 0 0 0.2 0.2 {}
+T {to DUMP when clear, long L against hot leakage} 560 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MIA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l26 sig_type=std_logic lab=B0}
@@ -78,8 +82,8 @@ C {lab_pin.sym} 620 70 0 1 {name=l37 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 580 100 0 0 {name=l38 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 620 130 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=MS1 l=46u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -530 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=MS1 l=20.7u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -530 0 1 {name=l41 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 1080 -500 0 0 {name=l42 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1120 -470 0 1 {name=l43 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1120 -500 0 1 {name=l44 sig_type=std_logic lab=VDD}
@@ -90,12 +94,12 @@ C {lab_pin.sym} 1080 -350 0 0 {name=l46 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1120 -320 0 1 {name=l47 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1120 -350 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {cascode} 1160 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MO1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MO1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l49 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 980 -200 0 0 {name=l50 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1020 -170 0 1 {name=l51 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1020 -200 0 1 {name=l52 sig_type=std_logic lab=c1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MD1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l53 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1180 -200 0 0 {name=l54 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1220 -170 0 1 {name=l55 sig_type=std_logic lab=DUMP}
@@ -120,8 +124,8 @@ C {lab_pin.sym} 1320 70 0 1 {name=l69 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1280 100 0 0 {name=l70 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1320 130 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 100 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -500 0 0 {name=MS2 l=46u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -530 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -500 0 0 {name=MS2 l=20.7u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -530 0 1 {name=l73 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 1780 -500 0 0 {name=l74 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1820 -470 0 1 {name=l75 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1820 -500 0 1 {name=l76 sig_type=std_logic lab=VDD}
@@ -132,12 +136,12 @@ C {lab_pin.sym} 1780 -350 0 0 {name=l78 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1820 -320 0 1 {name=l79 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1820 -350 0 1 {name=l80 sig_type=std_logic lab=VDD}
 T {cascode} 1860 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=MO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=MO2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -230 0 1 {name=l81 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1680 -200 0 0 {name=l82 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1720 -170 0 1 {name=l83 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1720 -200 0 1 {name=l84 sig_type=std_logic lab=c2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MD2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 1 {name=l85 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1880 -200 0 0 {name=l86 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1920 -170 0 1 {name=l87 sig_type=std_logic lab=DUMP}
@@ -162,8 +166,8 @@ C {lab_pin.sym} 2020 70 0 1 {name=l101 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1980 100 0 0 {name=l102 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2020 130 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 100 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -500 0 0 {name=MS3 l=46u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 -530 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -500 0 0 {name=MS3 l=20.7u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -530 0 1 {name=l105 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 2480 -500 0 0 {name=l106 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2520 -470 0 1 {name=l107 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 2520 -500 0 1 {name=l108 sig_type=std_logic lab=VDD}
@@ -174,12 +178,12 @@ C {lab_pin.sym} 2480 -350 0 0 {name=l110 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 2520 -320 0 1 {name=l111 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 2520 -350 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {cascode} 2560 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=MO3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=MO3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 1 {name=l113 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 2380 -200 0 0 {name=l114 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2420 -170 0 1 {name=l115 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2420 -200 0 1 {name=l116 sig_type=std_logic lab=c3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -200 0 0 {name=MD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -200 0 0 {name=MD3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -230 0 1 {name=l117 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 2580 -200 0 0 {name=l118 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 2620 -170 0 1 {name=l119 sig_type=std_logic lab=DUMP}
@@ -204,8 +208,8 @@ C {lab_pin.sym} 2720 70 0 1 {name=l133 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 2680 100 0 0 {name=l134 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2720 130 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2720 100 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -500 0 0 {name=MS4 l=46u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -530 0 1 {name=l137 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -500 0 0 {name=MS4 l=20.7u w=24u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -530 0 1 {name=l137 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 3180 -500 0 0 {name=l138 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 3220 -470 0 1 {name=l139 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 3220 -500 0 1 {name=l140 sig_type=std_logic lab=VDD}
@@ -216,12 +220,12 @@ C {lab_pin.sym} 3180 -350 0 0 {name=l142 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 3220 -320 0 1 {name=l143 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 3220 -350 0 1 {name=l144 sig_type=std_logic lab=VDD}
 T {cascode} 3260 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -200 0 0 {name=MO4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -200 0 0 {name=MO4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -230 0 1 {name=l145 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 3080 -200 0 0 {name=l146 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3120 -170 0 1 {name=l147 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3120 -200 0 1 {name=l148 sig_type=std_logic lab=c4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -200 0 0 {name=MD4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -200 0 0 {name=MD4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -230 0 1 {name=l149 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 3280 -200 0 0 {name=l150 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 3320 -170 0 1 {name=l151 sig_type=std_logic lab=DUMP}
@@ -246,8 +250,8 @@ C {lab_pin.sym} 3420 70 0 1 {name=l165 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 3380 100 0 0 {name=l166 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3420 130 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 100 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -500 0 0 {name=MS5 l=46u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3920 -530 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -500 0 0 {name=MS5 l=20.7u w=48u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -530 0 1 {name=l169 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 3880 -500 0 0 {name=l170 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 3920 -470 0 1 {name=l171 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 3920 -500 0 1 {name=l172 sig_type=std_logic lab=VDD}
@@ -258,12 +262,12 @@ C {lab_pin.sym} 3880 -350 0 0 {name=l174 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 3920 -320 0 1 {name=l175 sig_type=std_logic lab=c5}
 C {lab_pin.sym} 3920 -350 0 1 {name=l176 sig_type=std_logic lab=VDD}
 T {cascode} 3960 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -200 0 0 {name=MO5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -200 0 0 {name=MO5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -230 0 1 {name=l177 sig_type=std_logic lab=c5}
 C {lab_pin.sym} 3780 -200 0 0 {name=l178 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 3820 -170 0 1 {name=l179 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3820 -200 0 1 {name=l180 sig_type=std_logic lab=c5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -200 0 0 {name=MD5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -200 0 0 {name=MD5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -230 0 1 {name=l181 sig_type=std_logic lab=c5}
 C {lab_pin.sym} 3980 -200 0 0 {name=l182 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 4020 -170 0 1 {name=l183 sig_type=std_logic lab=DUMP}
@@ -288,8 +292,8 @@ C {lab_pin.sym} 4120 70 0 1 {name=l197 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 4080 100 0 0 {name=l198 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 4120 130 0 1 {name=l199 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4120 100 0 1 {name=l200 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -500 0 0 {name=MS6 l=46u w=19.2u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 -530 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -500 0 0 {name=MS6 l=20.7u w=96u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 -530 0 1 {name=l201 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 4580 -500 0 0 {name=l202 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 4620 -470 0 1 {name=l203 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 4620 -500 0 1 {name=l204 sig_type=std_logic lab=VDD}
@@ -300,12 +304,12 @@ C {lab_pin.sym} 4580 -350 0 0 {name=l206 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 4620 -320 0 1 {name=l207 sig_type=std_logic lab=c6}
 C {lab_pin.sym} 4620 -350 0 1 {name=l208 sig_type=std_logic lab=VDD}
 T {cascode} 4660 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -200 0 0 {name=MO6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -200 0 0 {name=MO6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 -230 0 1 {name=l209 sig_type=std_logic lab=c6}
 C {lab_pin.sym} 4480 -200 0 0 {name=l210 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 4520 -170 0 1 {name=l211 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 4520 -200 0 1 {name=l212 sig_type=std_logic lab=c6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -200 0 0 {name=MD6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -200 0 0 {name=MD6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4720 -230 0 1 {name=l213 sig_type=std_logic lab=c6}
 C {lab_pin.sym} 4680 -200 0 0 {name=l214 sig_type=std_logic lab=p6}
 C {lab_pin.sym} 4720 -170 0 1 {name=l215 sig_type=std_logic lab=DUMP}
@@ -346,3 +350,6 @@ C {lab_pin.sym} 600 480 0 1 {name=l240 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 450 0 0 {name=CWCM model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 800 420 0 1 {name=l241 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 800 480 0 1 {name=l242 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 450 0 0 {name=CWSD model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 420 0 1 {name=l245 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1000 480 0 1 {name=l246 sig_type=std_logic lab=VSS}
