@@ -70,23 +70,27 @@ def first_event_up(table):
     return int(up.size > 0 and up[0] < down[0])
 
 
-def conversion_figures(trim, result, events_pos, vdd_v):
-    """Gain error and sign chain from the trim search and both conversions."""
-    for sign in ("pos", "neg"):
-        if result[f"end_{sign}"][0] < RUN_END_S * (1 - 1e-6):
-            raise ValueError(f"the {sign} run ended at {result[f'end_{sign}'][0]} s")
-        if result[f"done_{sign}"][0] < vdd_v / 2:
-            raise ValueError(f"DONE is low at the end of the {sign} run")
-        if result[f"ovf_{sign}"][0] > vdd_v / 2:
-            raise ValueError(f"OVF is set at the end of the {sign} run, inside the range")
+def final_count(result, sign, vdd_v):
+    """Signed count of one run, which must end done and without overflow."""
+    if result["end"][0] < RUN_END_S * (1 - 1e-6):
+        raise ValueError(f"the {sign} run ended at {result['end'][0]} s")
+    if result["done"][0] < vdd_v / 2:
+        raise ValueError(f"DONE is low at the end of the {sign} run")
+    if result["ovf"][0] > vdd_v / 2:
+        raise ValueError(f"OVF is set at the end of the {sign} run, inside the range")
+    return result["count"][0]
 
+
+def conversion_figures(trim, result_pos, result_neg, events_pos, vdd_v):
+    """Gain error and sign chain from the trim search and both conversions."""
+    count_pos = final_count(result_pos, "pos", vdd_v)
+    count_neg = final_count(result_neg, "neg", vdd_v)
     offset_uv = trim["offset_uv"][0]
     return {
-        "gain_error_pct": gain_error_pct(result["count_pos"][0], result["count_neg"][0], SIGNAL_UV,
-                                         offset_uv, WINDOW_MS),
+        "gain_error_pct": gain_error_pct(count_pos, count_neg, SIGNAL_UV, offset_uv, WINDOW_MS),
         "first_event_up": first_event_up(events_pos),
-        "count_pos": result["count_pos"][0],
-        "count_neg": result["count_neg"][0],
+        "count_pos": count_pos,
+        "count_neg": count_neg,
         "offset_uv": offset_uv,
         "trim_code": trim["trim_code"][0],
         "gm_us": 1e6 * trim["gm_s"][0],
@@ -111,13 +115,18 @@ def main():
         run_ngspice(compose_deck(TRIM_DECK, header, netlist, {}), "convert_trim", folder)
         trim = read_table(folder / "convert_trim.dat")
 
-        params = {"trim_code": int(trim["trim_code"][0]), "r_zero": float(trim["r_sens_ohm"][0]),
-                  "v_sens": float(trim["v_sens"][0])}
         channel = [ROOT / "spice" / "bb_channel.spice"]
-        run_ngspice(compose_deck(CONVERT_DECK, header, netlist, params, channel), "convert", folder)
+        results = {}
+        for sign, signal_sign in (("pos", 1), ("neg", -1)):
+            params = {"trim_code": int(trim["trim_code"][0]), "r_zero": float(trim["r_sens_ohm"][0]),
+                      "v_sens": float(trim["v_sens"][0]), "signal_sign": signal_sign}
+            run_folder = folder / sign
+            run_folder.mkdir(exist_ok=True)
+            run_ngspice(compose_deck(CONVERT_DECK, header, netlist, params, channel), "convert", run_folder)
+            results[sign] = read_table(run_folder / "convert.dat")
 
-        figures = conversion_figures(trim, read_table(folder / "convert.dat"),
-                                     read_table(folder / "convert_events_pos.dat"), vdd_v)
+        figures = conversion_figures(trim, results["pos"], results["neg"],
+                                     read_table(folder / "pos" / "convert_events.dat"), vdd_v)
     except (KeyError, ValueError, RuntimeError, OSError) as problem:
         print(f"convert: {problem}", file=sys.stderr)
         return 1

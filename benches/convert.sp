@@ -18,8 +18,7 @@ BPTAT  iptat   0       i = 10u*(temper+273.15)/300.15
 RPTAT  iptat   0       10meg
 CPTAT  iptat   0       1p
 
-* the sensor carries the mismatch and the signal of either sign
-.param signal_sign = 1
+* the sensor carries the mismatch and the signal
 RSENS  sens    0       {r_zero * (1 + signal_sign * 0.7m / v_sens)}
 RREF   ref     0       5k
 
@@ -93,47 +92,37 @@ VTSEL1 tsel1   0       {vdd}
 VTSEL0 tsel0   0       0
 
 * ----------------------------------------------------------------------------
-* INIT, then 1024 clock periods at TINT_SEL = 2, for each sign
+* INIT, then 1024 clock periods at TINT_SEL = 2
 * ----------------------------------------------------------------------------
 
 .control
 set wr_singlescale
 set wr_vecnames
-set curplot = new
-set work = $curplot
 let high = @vdd[dc]
+save ev_up ev_dn done ovf q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
+tran 10n 68u 0 10n
 
-foreach sign pos neg
-  if $sign eq neg
-    alterparam signal_sign = -1
-    reset
-  end
-  save ev_up ev_dn done ovf q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-  tran 10n 68u 0 10n
-  set point = $curplot
-  let high = {$work}.high
-  let n_last = length(time) - 1
-  let t_last = time[n_last]
-  let count = -2048 * (v(q11)[n_last] gt high / 2)
-  let weight = 1024
-  foreach bit 10 9 8 7 6 5 4 3 2 1 0
-    let count = count + weight * (v(q$bit)[n_last] gt high / 2)
-    let weight = weight / 2
-  end
-  let done_last = v(done)[n_last]
-  let ovf_last = v(ovf)[n_last]
-  wrdata convert_events_{$sign}.dat v(ev_up) v(ev_dn)
-  setplot $work
-  let count_{$sign} = {$point}.count
-  let done_{$sign} = {$point}.done_last
-  let ovf_{$sign} = {$point}.ovf_last
-  let end_{$sign} = {$point}.t_last
-  destroy $point
+let n_last = length(time) - 1
+let t_last = time[n_last]
+let count = -2048 * (v(q11)[n_last] gt high / 2)
+let weight = 1024
+foreach bit 10 9 8 7 6 5 4 3 2 1 0
+  let count = count + weight * (v(q$bit)[n_last] gt high / 2)
+  let weight = weight / 2
 end
+let done_last = v(done)[n_last]
+let ovf_last = v(ovf)[n_last]
+wrdata convert_events.dat v(ev_up) v(ev_dn)
 
+set point = $curplot
+set curplot = new
+let count = {$point}.count
+let done = {$point}.done_last
+let ovf = {$point}.ovf_last
+let end = {$point}.t_last
 let row = 0
 setscale row
-wrdata convert.dat count_pos count_neg done_pos done_neg ovf_pos ovf_neg end_pos end_neg
+wrdata convert.dat count done ovf end
 .endc
 
 .end

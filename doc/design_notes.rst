@@ -12,4 +12,14 @@ Each failure met while the channel was built is listed below with its cause and 
 3. The convert trim fixture without the threshold block nulled the OTA at about +16 mV. The threshold replica sets VZERO and with it the OTA's null, so the fixture keeps the threshold block.
 4. In the ngspice control language a ``>`` inside ``let`` is taken as an output redirection, so the signed count was written to a file. The comparisons now use ``gt``.
 5. The convert bench with a full duplicate fixture ran 18 minutes for each 68 us transient. The fixture now shares the bridge nodes and carries no trim DAC or comparator.
-6. Linearity, sensitivity and current runs stop with a time step too small at node IREF after about 8 us. The cause is not found yet.
+6. Linearity, sensitivity and current runs stop with a time step too small at node IREF after about 8 us. Every bias node is flat up to the failure, which comes when a comparator fires and VTH_HI is kicked by about 1.6 mV, so it is numerical. Degenerating the trim legs cut the gate charge on the IREF and VBP net to a third and moved the failure from 8.3 to 27 us at tt, with method gear. The cause is not yet removed.
+7. The T^2 tail loop of the bias had 30 degrees of phase margin, because a second pole at TS, set by the well and gate capacitance of MT2 and MT4, sat near the 1 MHz crossover. A series zero resistor and a larger CT give at least 74 degrees at the three corners.
+8. The 0.13 um bit switches of the trim legs leak at 105 C, and the leakage changes with the leg's output voltage. That alone moved the input by up to 41 uV for 50 mV of common mode. The switches are now longer, and wider only on the upper bits so that they still conduct at ss_cold.
+9. The split cascodes that fed the threshold replica shared a fold node with the OTA output, so each cascode's flicker current flowed through the other into X (4 uVrms each). The replica copy now has its own input unit, fold sink, cascodes and PMOS unit.
+10. The OTA's fold sinks and mirror gave 6 and 4.7 uVrms each, because of small gates and no degeneration. 70 mV of rppd degeneration, long-channel units and a 6,000 um2 input pair bring the OTA to 1.45 to 1.65 uVrms.
+11. Multiplying the gains of two ideally driven loop copies ignored the coupling both ways through C_int and C_gd. Each loop is now broken once, in a checked copy of its cell, and measured by double injection.
+12. The threshold stacks put a net current into VZERO that changes with temperature, so V_zero sits 7 mV below X when hot and 3.8 mV above it when cold. The stack currents into VZERO must cancel by construction. This is still open.
+13. A transmission gate at X (about 0.5 V) on a 1.08 V supply at ss and -40 C has 40 kOhm, so the dump cannot settle and the track lag differs by 2 ns between the thresholds. The switches need a boosted gate drive rather than more width. This is still open.
+14. A wrdata name of the form ``name_$var.dat`` is read as the variable ``var.dat``. The benches write ``{$var}``.
+15. The conversion bench computed its count in the transient's plot, where the supply level vector did not exist, so every count failed and the run went on. The count now reads the level from the working plot, and the bench is a command that fails on any ngspice error.
+16. With XSPICE devices in the circuit ngspice lowers trtol to 1. Raising it back to 7 (``set xtrtol``) let the reset loop fire spurious events 76 ns after a real one, and so did reltol 1e-3. The conversion bench keeps reltol 1e-4 and the lowered trtol, and takes its speed from a clock without breakpoints and from a trim search outside the transient.
