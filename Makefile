@@ -11,7 +11,7 @@ LEAVES   := $(patsubst xschem/%.sch,%,$(wildcard xschem/bb_*.sch))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 XHOME    := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists logic sim test signoff clean
+.PHONY: all netlists logic sim test signoff stability-splits clean
 
 all: netlists logic
 
@@ -58,6 +58,10 @@ sim: all
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the stability deck's loop copies follow bb_integrator and bb_bias
+stability-splits: netlists
+	$(PYTHON) benches/stability.py --write-splits
 
 signoff: all
 	signoff run $(CONFIG)

@@ -158,6 +158,41 @@ def check_split(cells, copy, cell, device, new_ports, old_gate, new_gate):
         raise ValueError(f"{copy} differs from {cell}: missing {missing}, extra {extra}")
 
 
+def split_copy(text, copy, cell, device, new_ports, old_gate, new_gate):
+    """Text of a copy of cell with the gate of one device moved to a new net."""
+    lines = []
+    inside = False
+    for raw in text.splitlines():
+        fields = raw.split()
+        if not fields or raw.lstrip().startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt" and fields[1].lower() == cell:
+            inside = True
+            lines.append(" ".join([".subckt", copy] + fields[2:] + [port.upper() for port in new_ports]))
+        elif inside and fields[0].lower() == ".ends":
+            lines.append(f".ends {copy}")
+            return "\n".join(lines) + "\n"
+        elif inside:
+            if fields[0].lower() == device:
+                if fields[2].lower() != old_gate:
+                    raise ValueError(f"{device} in {cell} no longer has its gate on {old_gate}")
+                fields[2] = new_gate.upper()
+            lines.append(" ".join(fields))
+    raise ValueError(f"cell {cell} is not in the netlist")
+
+
+def write_splits(deck, netlist_folder):
+    """Refresh the split copies in the deck from the built cell netlists."""
+    text = deck.read_text()
+    first = text.index(f".subckt {SPLITS[0][0]} ")
+    last = text.index(f".ends {SPLITS[-1][0]}") + len(f".ends {SPLITS[-1][0]}")
+    copies = []
+    for split in SPLITS:
+        netlist = (netlist_folder / f"{split[1]}.spice").read_text()
+        copies.append(split_copy(netlist, *split))
+    deck.write_text(text[:first] + "\n".join(copies).rstrip("\n") + text[last:])
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -187,6 +222,10 @@ def stability_figures(table):
 
 
 def main():
+    if sys.argv[1:2] == ["--write-splits"]:
+        write_splits(ROOT / "benches" / "stability.sp", ROOT / "build" / "netlist")
+        return 0
+
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("stability: SIGNOFF_DIR is not set", file=sys.stderr)

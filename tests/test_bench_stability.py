@@ -320,3 +320,35 @@ def test_garbled_table_fails(monkeypatch, tmp_path):
     (tmp_path / "stability.dat").write_text("\n".join(lines) + "\n")
     code, _ = run_main(monkeypatch, tmp_path)
     assert code != 0
+
+
+# ----------------------------------------------------------------------------
+# Generated split copies
+# ----------------------------------------------------------------------------
+
+CELL_TEXT = """** sch_path: cell
+.subckt bb_bias VDD VSS IREF VN
+*.PININFO VDD:B VSS:B
+XMT5 ts td VDD VDD sg13_lv_pmos w=40u l=0.5u ng=4 m=1
+XMT4 td IREF ts ts sg13_lv_pmos w=700u l=3u ng=35 m=1
+.ends
+"""
+
+
+def test_generated_copy_passes_its_check():
+    copy = stability.split_copy(CELL_TEXT, "bias_split", "bb_bias", "xmt5", ("td", "tg"), "td", "tg")
+    cells = stability.read_subcircuits(CELL_TEXT + copy)
+    stability.check_split(cells, "bias_split", "bb_bias", "xmt5", ("td", "tg"), "td", "tg")
+    assert "XMT5 ts TG VDD" in copy
+    assert "XMT4 td IREF ts" in copy
+
+
+def test_generated_copy_of_a_moved_gate_fails():
+    moved = CELL_TEXT.replace("XMT5 ts td", "XMT5 ts ts")
+    with pytest.raises(ValueError):
+        stability.split_copy(moved, "bias_split", "bb_bias", "xmt5", ("td", "tg"), "td", "tg")
+
+
+def test_generated_copy_of_a_missing_cell_fails():
+    with pytest.raises(ValueError):
+        stability.split_copy(CELL_TEXT, "ctia_split", "bb_integrator", "xm1", ("g",), "x", "g")

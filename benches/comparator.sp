@@ -1,0 +1,221 @@
+bobbridge window comparators on input ramps
+* ----------------------------------------------------------------------------
+* comparator.sp    offset, delay and kick of both comparators
+* ----------------------------------------------------------------------------
+
+.param rate  = 0.29e6
+.param start = 3m
+.param vhi   = 0.55
+.param vlo   = 0.20
+.param cint  = 1p
+
+* ----------------------------------------------------------------------------
+* Supplies, one for each comparator
+* ----------------------------------------------------------------------------
+
+VDDN   vddn    0       {vdd}
+VDDP   vddp    0       {vdd}
+VDDB   vddb    0       {vdd}
+
+* ----------------------------------------------------------------------------
+* Bias feeds as in the bias block
+* ----------------------------------------------------------------------------
+
+* The mirror gates carry copies of every output sharing them, so a kick through
+* the output's drain capacitance sees the real gate load.
+IBP    vip     0       2u
+XMIP   vip     vip     vddb vddb sg13_lv_pmos w=8u  l=6u  ng=2
+XMIPC  ipf     vip     vddb vddb sg13_lv_pmos w=20u l=6u  ng=5
+XMIPO  vddb    vip     vddb vddb sg13_lv_pmos w=20u l=6u  ng=5
+XMIPT  vddb    vip     vddb vddb sg13_lv_pmos w=20u l=6u  ng=5
+VAMN   ipf     ip_cmp  0
+
+IBN    vddb    vn      5u
+XNVN   vn      vn      0    0    sg13_lv_nmos w=10u l=10u ng=5
+XNINC  inf     vn      0    0    sg13_lv_nmos w=10u l=10u ng=5
+XNINO  0       vn      0    0    sg13_lv_nmos w=10u l=10u ng=5
+XNINI  0       vn      0    0    sg13_lv_nmos w=10u l=10u ng=5
+XNINT  0       vn      0    0    sg13_lv_nmos w=10u l=10u ng=5
+XNIND  0       vn      0    0    sg13_lv_nmos w=10u l=10u ng=5
+VAMP   in_cmp  inf     0
+
+* ----------------------------------------------------------------------------
+* Thresholds through the threshold generator's output impedance
+* ----------------------------------------------------------------------------
+
+VTHH   thh     0       {vhi}
+RTHH   thh     vth_hi  33k
+CTHH   vth_hi  0       300f
+
+VTHL   thl     0       {vlo}
+RTHL   thl     vth_lo  33k
+CTHL   vth_lo  0       300f
+
+* ----------------------------------------------------------------------------
+* Integrator outputs ramped by a current into C_int
+* ----------------------------------------------------------------------------
+
+* The 100 MOhm returns set the starting level against the input pair's gate
+* leakage and move the ramp rate by under 1%.
+VSTN   stn     0       {vhi - start}
+RSTN   stn     vint_n  100meg
+CINTN  vint_n  0       {cint}
+IRMN   0       vint_n  pwl(0 0 20n 0 20.1n {cint * rate})
+
+VSTP   stp     0       {vlo + start}
+RSTP   stp     vint_p  100meg
+CINTP  vint_p  0       {cint}
+IRMP   vint_p  0       pwl(0 0 20n 0 20.1n {cint * rate})
+
+* ----------------------------------------------------------------------------
+* Comparators loaded by the event latch set inputs
+* ----------------------------------------------------------------------------
+
+XCMPN  vddn 0 vint_n vth_hi cmp_up ip_cmp bb_comparator_n
+XCMPP  vddp 0 vth_lo vint_p cmp_dn in_cmp bb_comparator_p
+
+XLUP   lup     cmp_up  vddn vddn sg13_lv_pmos w=1u l=0.13u ng=1
+XLUN   lup     cmp_up  0    0    sg13_lv_nmos w=1u l=0.13u ng=1
+XLDP   ldn     cmp_dn  vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1
+XLDN   ldn     cmp_dn  0    0    sg13_lv_nmos w=1u l=0.13u ng=1
+CWUP   cmp_up  0       5f
+CWDN   cmp_dn  0       5f
+
+* ----------------------------------------------------------------------------
+* Ramps at 0.29 and 0.07 mV/ns and a slow ramp for the offset
+* ----------------------------------------------------------------------------
+
+.control
+save vint_n vint_p vth_hi vth_lo cmp_up cmp_dn vddn#branch vddp#branch vamn#branch vamp#branch
+
+* runs: two input levels, each at three ramp rates
+compose level_hi values 0.55   0.55   0.55   0.90   0.90   0.90
+compose level_lo values 0.20   0.20   0.20   0.55   0.55   0.55
+compose ramps    values 0.29e6 0.07e6 2.9e3  0.29e6 0.07e6 2.9e3
+compose starts   values 3e-3   3e-3   2e-3   3e-3   3e-3   2e-3
+compose steps    values 20e-12 50e-12 200e-12 20e-12 50e-12 200e-12
+compose kinds    values 0      1      2      0      1      2
+
+let half = 0.5 * @vddn[dc]
+let fails = 0
+let delay_n_ns = 0
+let delay_p_ns = 0
+let delay_n_slow_ns = 0
+let delay_p_slow_ns = 0
+let offset_n_mv = 0
+let offset_p_mv = 0
+let kick_n_fc = 0
+let kick_p_fc = 0
+let static_n_ua = 0
+let static_p_ua = 0
+
+let k = 0
+while k < 6
+  let v_hi = level_hi[k]
+  let v_lo = level_lo[k]
+  let v_rate = ramps[k]
+  let v_start = starts[k]
+  let v_step = steps[k]
+  let v_stop = 20e-9 + 2 * v_start / v_rate + 40e-9
+  let kind = kinds[k]
+  alterparam vhi = $&v_hi
+  alterparam vlo = $&v_lo
+  alterparam rate = $&v_rate
+  alterparam start = $&v_start
+  reset
+  tran $&v_step $&v_stop 0 $&v_step
+  set run = $curplot
+
+  let dn = v(vint_n) - v(vth_hi)
+  let dp = v(vth_lo) - v(vint_p)
+
+  * sentinels, because a failed measure keeps its old value
+  let tcn = -1
+  let tcp = -1
+  let ton = -1
+  let top = -1
+  meas tran tcn when dn=0 rise=1
+  meas tran tcp when dp=0 rise=1
+  meas tran ton when v(cmp_up)=const.half rise=1
+  meas tran top when v(cmp_dn)=const.half rise=1
+  let tripped = tcn gt 0 and tcp gt 0 and ton gt tcn - 5e-9 and top gt tcp - 5e-9
+  if tripped
+    meas tran odn find dn at=ton
+    meas tran odp find dp at=top
+    meas tran idd_n avg vddn#branch from=10n to=19n
+    meas tran idd_p avg vddp#branch from=10n to=19n
+    meas tran iamn avg vamn#branch from=10n to=19n
+    meas tran iamp avg vamp#branch from=10n to=19n
+
+    * charge into the bias line, largest excursion up to 10 ns after the edge
+    let qn = integ(vamn#branch - iamn)
+    let qp = integ(vamp#branch - iamp)
+    let wend_n = ton + 10e-9
+    let wend_p = top + 10e-9
+    meas tran qn_hi max qn from=19n to=$&wend_n
+    meas tran qn_lo min qn from=19n to=$&wend_n
+    meas tran qp_hi max qp from=19n to=$&wend_p
+    meas tran qp_lo min qp from=19n to=$&wend_p
+
+    let delay_n = 1e9 * (ton - tcn)
+    let delay_p = 1e9 * (top - tcp)
+    let over_n = 1e3 * odn
+    let over_p = 1e3 * odp
+    let kick_n = 1e15 * max(abs(qn_hi), abs(qn_lo))
+    let kick_p = 1e15 * max(abs(qp_hi), abs(qp_lo))
+    let static_n = -1e6 * idd_n
+    let static_p = -1e6 * (idd_p + iamp)
+    let rate_mv = 1e-6 * v_rate
+    echo "run $&k at VTH_HI $&v_hi VTH_LO $&v_lo, $&rate_mv mV/ns: delay $&delay_n and $&delay_p ns, overdrive $&over_n and $&over_p mV, kick $&kick_n and $&kick_p fC, static $&static_n and $&static_p uA"
+
+    setplot const
+    if kind = 0
+      let delay_n_ns = max(delay_n_ns, {$run}.delay_n)
+      let delay_p_ns = max(delay_p_ns, {$run}.delay_p)
+      let kick_n_fc = max(kick_n_fc, {$run}.kick_n)
+      let kick_p_fc = max(kick_p_fc, {$run}.kick_p)
+      let static_n_ua = max(static_n_ua, {$run}.static_n)
+      let static_p_ua = max(static_p_ua, {$run}.static_p)
+    end
+    if kind = 1
+      let delay_n_slow_ns = max(delay_n_slow_ns, {$run}.delay_n)
+      let delay_p_slow_ns = max(delay_p_slow_ns, {$run}.delay_p)
+    end
+    if kind = 2
+      if abs({$run}.over_n) > abs(offset_n_mv)
+        let offset_n_mv = {$run}.over_n
+      end
+      if abs({$run}.over_p) > abs(offset_p_mv)
+        let offset_p_mv = {$run}.over_p
+      end
+    end
+  else
+    echo "error: a comparator did not trip in run $&k, crossings at $&tcn and $&tcp s, edges at $&ton and $&top s"
+    setplot const
+    let fails = fails + 1
+  end
+  destroy $run
+  let k = k + 1
+end
+
+if fails > 0
+  echo "error: $&fails runs did not trip"
+  quit 1
+end
+
+* offset is the overdrive at the output edge on the slow ramp
+let offset_mismatch_mv = offset_n_mv - offset_p_mv
+echo "delay_n_ns = $&delay_n_ns"
+echo "delay_p_ns = $&delay_p_ns"
+echo "delay_n_slow_ns = $&delay_n_slow_ns"
+echo "delay_p_slow_ns = $&delay_p_slow_ns"
+echo "offset_n_mv = $&offset_n_mv"
+echo "offset_p_mv = $&offset_p_mv"
+echo "kick_n_fc = $&kick_n_fc"
+echo "kick_p_fc = $&kick_p_fc"
+echo "static_n_ua = $&static_n_ua"
+echo "static_p_ua = $&static_p_ua"
+quit 0
+.endc
+
+.end
