@@ -89,22 +89,56 @@ RR6    vdd     br6     1k
 option noopiter
 set wr_singlescale
 set wr_vecnames
+set curplot = new
+set work = $curplot
 
 op
 let iptat_ua = 1e6 * i(vptat)
 echo "IPTAT sink at this temperature (uA):" $&iptat_ua
 
+* Codes swept up and down
 dc vcode 0 127 1
+set sweep_up = $curplot
+dc vcode 127 0 -1
+set sweep_down = $curplot
+setplot $work
 
 * a sweep that stops early leaves fewer than 128 points and voids the run
-let points = length(i(visens))
-if points < 128
-  echo "error: the code sweep stopped after" $&points "points"
+let points_up = length({$sweep_up}.i(visens))
+let points_down = length({$sweep_down}.i(visens))
+if points_up < 128
+  echo "error: the upward code sweep stopped after" $&points_up "points"
   quit 1
 end
-let i_sens = i(visens)
-let code = v(code)
-wrdata trim.dat code i_sens
+if points_down < 128
+  echo "error: the downward code sweep stopped after" $&points_down "points"
+  quit 1
+end
+
+* A sweep point that needs gmin stepping can settle on a false solution, so
+* every code where the two sweeps disagree is solved again from scratch.
+let i_up = {$sweep_up}.i(visens)
+let i_down = {$sweep_down}.i(visens)
+let code = vector(128)
+setscale code
+let i_sens = i_up
+let resolved = 0
+let k = 0
+while k < 128
+  let i_back = i_down[127 - k]
+  if abs(i_up[k] - i_back) > 1e-6 * abs(i_up[k])
+    alter vcode dc = k
+    op
+    set point = $curplot
+    setplot $work
+    let i_sens[k] = {$point}.i(visens)
+    destroy $point
+    let resolved = resolved + 1
+  end
+  let k = k + 1
+end
+echo "codes solved again (sweeps disagreed):" $&resolved
+wrdata trim.dat i_sens
 .endc
 
 .end
