@@ -30,10 +30,15 @@ T {16 uA at the drop of the trim legs' degeneration} 40 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MREF l=6u w=135u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=sref}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {270 DAC units at the main source density, 10 uA} 60 -520 0 0 0.2 0.2 {}
-T {plain diode, a gate fed through a cascode has no DC path while VBPC starts} 60 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=MREFC l=0.5u w=270u ng=270 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -380 0 1 {name=l5 sig_type=std_logic lab=nref}
+C {lab_pin.sym} -20 -350 0 0 {name=l6 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 20 -320 0 1 {name=l7 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 -350 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {cascode, 270 units} 60 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RVBP w=5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -180 0 1 {name=l9 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 0 -120 0 1 {name=l10 sig_type=std_logic lab=VBP}
@@ -54,9 +59,15 @@ T {FLAT OUTPUTS} 800 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MVN l=6u w=67.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 1 {name=l19 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 780 -500 0 0 {name=l20 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 820 -470 0 1 {name=l21 sig_type=std_logic lab=VN}
+C {lab_pin.sym} 820 -470 0 1 {name=l21 sig_type=std_logic lab=nvn}
 C {lab_pin.sym} 820 -500 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {5 uA, uncascoded so VN never waits on VBPC} 860 -520 0 0 0.2 0.2 {}
+T {5 uA} 860 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MVNC l=0.5u w=135u ng=135 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -380 0 1 {name=l23 sig_type=std_logic lab=nvn}
+C {lab_pin.sym} 780 -350 0 0 {name=l24 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 820 -320 0 1 {name=l25 sig_type=std_logic lab=VN}
+C {lab_pin.sym} 820 -350 0 1 {name=l26 sig_type=std_logic lab=VDD}
+T {cascode} 860 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=NVN l=10u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l27 sig_type=std_logic lab=VN}
 C {lab_pin.sym} 780 -200 0 0 {name=l28 sig_type=std_logic lab=VN}
