@@ -176,7 +176,7 @@ def split_copy(text, copy, cell, device, new_ports, old_gate, new_gate):
             if fields[0].lower() == device:
                 if fields[2].lower() != old_gate:
                     raise ValueError(f"{device} in {cell} no longer has its gate on {old_gate}")
-                fields[2] = new_gate.upper()
+                fields[2] = new_gate
             lines.append(" ".join(fields))
     raise ValueError(f"cell {cell} is not in the netlist")
 

@@ -116,3 +116,83 @@ The table lists the four later cases.
      - high
      - The phase generator repeats freeze and dump while a comparator stays tripped.
      - overload bench, a step from -11.7 mV to +0.5 mV without INIT
+
+1.3 Review of the changed plan
+------------------------------
+
+The changes made after the first channel was simulated (degenerated trim legs, tail
+loop compensation, the OTA for noise, the conversion bench) and the ones proposed
+(boosted switch drive, centring of the thresholds, threshold stacks in isolated wells)
+were read by one reviewer with only the specification and the changed plan. The
+reviewer ran small operating-point and transient decks on the netlists of that day.
+The table lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The dump leaves 8 to 28 mV on C_r at every corner, against a residue of 1e-4, and X dips 8 to 14 mV in each dump.
+     - high
+     - Open. Stronger switches within the device voltage limits and a stiffer hold of X.
+     - linearity and sensitivity rows; a block bench of C_r minus X at the end of the dump is not built yet
+   * - C2
+     - The rate is 11 to 29 % below G_m / (C_r V_q) and the loss changes with the corner; at ff the 1 mV rate drifts -6.3 % from 27 to 105 C.
+     - high
+     - Open. Close C1 first, then re-centre C_r V_q on G_m with the settling term in the sensitivity budget.
+     - sensitivity and convert benches
+   * - C3
+     - A bootstrapped gate at signal plus VDD reaches 1.78 to 1.97 V against the 1.6 V limit of sg13_lv devices.
+     - high
+     - The boost must be clipped near 1.55 V with a cascoded discharge device, or the switch placed in an isolated well with its bulk on its source. Not built.
+     - listed in signoff/pending (switch_drive)
+   * - C4
+     - V_zero sits -14.4 to +4.3 mV from X over the fifteen supply, temperature and process points, and the replica's mismatch alone gives 2.8 mV sigma.
+     - high
+     - A closed loop that centres the window on X. Not built.
+     - listed in signoff/pending (threshold_centring)
+   * - C5
+     - An auto-zero during INIT sees VINT held at X and so has no reference for the threshold error, and continuous conversions have no INIT.
+     - high
+     - Proposal A is dropped. A continuously running servo of the window centre, or a packet comparison of both polarities, is needed.
+     - listed in signoff/pending (threshold_centring)
+   * - C6
+     - A static centring trim at 27 C drifts by 12.5 mV to 105 C at ss and its 0.26 mV step is coarse.
+     - high
+     - Proposal B is dropped.
+     - none
+   * - C7
+     - The upper threshold stack's gate feed XMPA2 is in triode at ss, -40 C, 1.08 V, so V_q+ is 170.5 mV against V_q- 151.3 mV.
+     - high
+     - Keep every gate-feed source at least 0.2 V below VDD there. Not built.
+     - sensitivity row
+   * - C8
+     - The channel draws 269 uA at tt with INIT held (bias 70, comparators 41, integrator 48, reset block 49, thresholds 17) against 240 uA.
+     - high
+     - Take idle current from a transient, then cut the bias block and the comparators.
+     - current bench
+   * - C9
+     - A comparator held tripped now repeats the dump, so the stuck-input rule never fires and an overload reads in range with OVF low.
+     - high
+     - A repeat flag from bb_resetcap into OVF, or an OVF threshold at the full-scale count of each window. Not built.
+     - DR7 runs at +-5 and +-10 mV, not built yet
+   * - C10
+     - Start-up takes 21.7 us at ss_cold, because VBP with the trim-leg gates rings before the other blocks' bias settles.
+     - medium
+     - Feed VN and IN_THR from IREF ahead of a filter resistor to the leg gates. Not built.
+     - startup row
+   * - C11
+     - The stability bench's track and dump crossings at 1 to 3 kHz belong to its DC hold path, not to the M1 loop, which crosses in the tens of MHz.
+     - medium
+     - Open the loop at M1's gate with a hold that does not cross unity, and check against g_m1 beta / (2 pi C_VINT).
+     - stability bench
+   * - C12
+     - The whole channel simulates at about 6.5 s per us, so convert takes 766 s at tt and the sign-off about 180 core-minutes against 115.
+     - medium
+     - Open. Fewer and slower digital stages in the reset loop's logic.
+     - listed in signoff/pending (bench_times)

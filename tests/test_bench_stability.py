@@ -339,7 +339,7 @@ def test_generated_copy_passes_its_check():
     copy = stability.split_copy(CELL_TEXT, "bias_split", "bb_bias", "xmt5", ("td", "tg"), "td", "tg")
     cells = stability.read_subcircuits(CELL_TEXT + copy)
     stability.check_split(cells, "bias_split", "bb_bias", "xmt5", ("td", "tg"), "td", "tg")
-    assert "XMT5 ts TG VDD" in copy
+    assert "XMT5 ts tg VDD" in copy
     assert "XMT4 td IREF ts" in copy
 
 
