@@ -24,7 +24,7 @@ Each failure met while the channel was built is listed below with its cause and 
 15. The conversion bench computed its count in the transient's plot, where the supply level vector did not exist, so every count failed and the run went on. The count now reads the level from the working plot, and the bench is a command that fails on any ngspice error.
 16. With XSPICE devices in the circuit ngspice lowers trtol to 1. Raising it back to 7 (``set xtrtol``) let the reset loop fire spurious events 76 ns after a real one, and so did reltol 1e-3. The conversion bench keeps reltol 1e-4 and the lowered trtol, and takes its speed from a clock without breakpoints and from a trim search outside the transient.
 17. ngspice names the first node of its list that fails the convergence test, and IREF is the first node not forced by a source, so IREF was blamed whenever the whole solution diverged. The failures come at the falling edge of the event pulse, at the end of a dump, and move with node order, the largest step and the method, which points to a near-singular node in the reset or comparator path. This is still open.
-18. The reference diode of the bias was fed only through a cascode whose gate came from VN, and VN came back through a cascode gated by the same line. That loop had a near-zero-current state, so the operating point failed at ss_cold and start-up took 34 to 44 us. MREF is now a plain diode and MVN drives VN directly, and start-up takes 15.3 us at tt.
+18. The reference diode of the bias was fed only through a cascode whose gate came from VN, and VN came back through a cascode gated by the same line. That loop had a near-zero-current state, so the operating point failed at ss_cold and start-up took 34 to 44 us. With MREF as a plain diode and MVN driving VN directly, start-up took 15.3 us at tt, 21.7 us at ss_cold and 10.3 us at ff_hot, but the conversion transient at tt then stopped with a time step too small (note 17), so the change was taken back until that cause is found.
 19. A DC sweep point that falls back to gmin stepping settled on a false solution 22 % above its neighbours in one trim seed. The trim bench sweeps the codes both ways and solves each code where the two sweeps disagree as its own operating point.
 20. Dynamic bias on the comparators' input-pair tail kicked the threshold node by about 4 mV through the pair's gate capacitance, which undid the decision and made the comparator oscillate with a period of about 40 ns. Dynamic bias belongs on the stages after the first. The comparators are not yet redesigned.
-21. The integration and reset capacitors of 22.5 um squares are 0.763 pF, not the 1.0 pF of the plan, so the gain read 4.4 % high at tt.
+21. The integration and reset capacitors of 22.5 um squares are 0.763 pF, not the 1.0 pF of the plan, and the gain reads 4.4 % high at tt. Squares of 23 um (0.797 pF) would centre it, but with them the conversion transient at tt stopped with a time step too small (note 17), so the 22.5 um squares stay for now.
