@@ -24,28 +24,28 @@ bobbridge-pdm is a single-channel readout IP for a piezo-resistive MEMS bridge o
 
 The table below gives the state of every row of the specification. Each figure is from the schematic (transistor level with estimated wire loads) and names the `signoff` run that made it. Rows that are not met are also listed, with their reasons, in `signoff/pending`.
 
-Each figure below comes from one `signoff sim` run of the named bench at commit 13d8c97 or its parent, on the schematic, as the sign-off reads it. Figures at other corners come from the same runs where they are named.
+Each figure below comes from the `signoff run` that CI runs, made on commit 777e936 in a clean clone on 2026-12-22, on the schematic (transistor level with estimated wire loads). The sign-off's verdict was SIGNOFF OPEN, with 9 of 19 rows met and every other row on the pending list. The spec group of that run took 1090 s on 8 cores.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | function_typical (gain error at +-0.7 mV) | 5 % | 4.42 % | | | met |
-| function | 20 % | 4.42 % | not read | not read | open |
-| linearity | 0.5 % | no figure | not run | not run | open, transients stop at node iref |
-| sensitivity | 3 % | no figure | no figure | not run | open, transients stop at node iref |
-| trim_span_up, over 30 seeds | 2 % | 2.25 % | not run | not run | met at tt |
-| trim_span_down, over 30 seeds | 2 % | 2.29 % | not run | not run | met at tt |
-| trim_monotonic, over 30 seeds | 0 % | -0.141 % | not run | not run | open, one seed |
-| trim_step, over 30 seeds | 0.05 % | 0.215 % | not run | not run | open, one seed |
-| cmrr, over 30 seeds | 70 dB | not run | not run | not run | open |
-| noise (.noise estimate) | 4 uVrms | 2.87 | 2.89 | 2.86 | met |
+| function | 20 % | 4.42 % | no figure | 27.9 % | open |
+| linearity | 0.5 % | no figure | no figure | no figure | open |
+| sensitivity | 3 % | no figure | no figure | no figure | open |
+| trim_span_up, 30 seeds | 2 % | met | 2.232 % worst | met | met |
+| trim_span_down, 30 seeds | 2 % | met | 2.271 % worst | met | met |
+| trim_monotonic, 30 seeds | 0 % | met | 0.0317 % worst | met | met |
+| trim_step, 30 seeds | 0.05 % | met | 0.0416 % worst | met | met |
+| cmrr, 30 seeds | 70 dB | met | met | 83.5 dB worst | met |
+| noise (.noise estimate) | 4 uVrms | met | 2.89 worst | met | met |
 | noise_stretch | 2 uVrms | 2.87 | 2.89 | 2.86 | stretch, missed |
-| current | 240 uA | no figure | | | open, transient stops at node iref |
-| stability (worst loop) | 60 deg | 83.7 | 92.5 | 74.1 | met |
-| startup | 20 us | 34.3 us | not run | not run | open |
+| current | 240 uA | 225.7 uA | | | met |
+| stability (worst loop) | 60 deg | met | met | 74.1 deg worst | met |
+| startup | 20 us | 34.3 us | still moving | 17.1 us | open |
 | model, model_inl | 1 %, 0.05 % FS | | | | not built |
 | logic, logic_reset, flow rows | 0 | | | | not built |
 
-The convert run took 766 s at tt. The noise and stability figures at ss_cold and ff_hot come from their own `signoff sim` runs at those corners on the same schematics.
+Where the table names one worst figure for a row, the other corners met the row with more margin. The conversion at ss_cold stops in its operating point, and linearity and sensitivity stop in their transients or operating points, as the pending list says. At tt the convert bench counts 97 and -90 events with a residual offset of 26.6 uV after the trim search chose code 37.
 
 ## 2 Use
 
