@@ -30,7 +30,7 @@ The table lists the first eleven findings.
      - At +0.5 mV the OTA pushed current into X, so COUNT read -64 instead of +64.
      - high
      - The sign chain is fixed: V_SENS above V_REF draws current out of X, VINT rises and EV_UP counts up.
-     - convert bench (signed gain error and ``first_event_up`` at +0.7 mV)
+     - convert bench (signed gain error and ``first_event_up`` at +0.7 mV); at tt it counts 97 and -90 with ``first_event_up`` 1
    * - DR2
      - X moves by I_eff/g_m1 during the ramp, an extra freeze delay of 2.7 to 6 ns.
      - high
@@ -114,8 +114,8 @@ The table lists the four later cases.
    * - R4
      - With TRIM_R at 0 the comparator stays high past the dump and the loop latches.
      - high
-     - The phase generator repeats freeze and dump while a comparator stays tripped.
-     - overload bench, a step from -11.7 mV to +0.5 mV without INIT
+     - The set inputs of the event latches are level-sensitive, so the phase generator repeats freeze and dump while a comparator stays tripped.
+     - overload bench, a step from -11.7 mV to +0.5 mV without INIT; it is not yet a row and stops with timestep too small at 1.44 us at tt
 
 1.3 Review of the changed plan
 ------------------------------

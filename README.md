@@ -22,9 +22,7 @@ bobbridge-pdm is a single-channel readout IP for a piezo-resistive MEMS bridge o
 
 ## 1 Results
 
-The table below gives the state of every row of the specification. Each figure is from the schematic (transistor level with estimated wire loads) and names the `signoff` run that made it. Rows that are not met are also listed, with their reasons, in `signoff/pending`.
-
-Each figure below comes from the `signoff run` that CI runs, made on commit 777e936 in a clean clone on 2026-12-22, on the schematic (transistor level with estimated wire loads). The sign-off's verdict was SIGNOFF OPEN, with 9 of 19 rows met and every other row on the pending list. The spec group of that run took 1090 s on 8 cores.
+The table below gives the state of every row of the specification. Each figure comes from the `signoff run` that CI runs, made on commit 777e936 in a clean clone, on the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`. The sign-off's verdict was SIGNOFF OPEN, with 9 of 19 rows met and every other row on the pending list. The spec group of that run took 1090 s on 8 cores.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
