@@ -75,6 +75,6 @@ The project is laid out as shown below.
 | bobbridge/ | measurement code shared by the benches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and bench times |
 
 The tools used are ngspice with d_cosim, Verilator, xschem and the IHP SG13G2 kit under `PDK_ROOT`, all from the machine image, and numpy, scipy, matplotlib and pytest from PyPI.
