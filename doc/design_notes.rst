@@ -23,7 +23,7 @@ Each failure met while the channel was built is listed below with its cause and 
 14. A wrdata name of the form ``name_$var.dat`` is read as the variable ``var.dat``. The benches write ``{$var}``.
 15. The conversion bench computed its count in the transient's plot, where the supply level vector did not exist, so every count failed and the run went on. The count now reads the level from the working plot, and the bench is a command that fails on any ngspice error.
 16. With XSPICE devices in the circuit ngspice lowers trtol to 1. Raising it back to 7 (``set xtrtol``) let the reset loop fire spurious events 76 ns after a real one, and so did reltol 1e-3. The conversion bench keeps reltol 1e-4 and the lowered trtol, and takes its speed from a clock without breakpoints and from a trim search outside the transient.
-17. ngspice names the first node of its list that fails the convergence test, and IREF is the first node not forced by a source, so IREF was blamed whenever the whole solution diverged. The failures come at the falling edge of the event pulse, at the end of a dump, and move with node order, the largest step and the method, which points to a near-singular node in the reset or comparator path. This is still open.
+17. The whole-channel transients that stop with a time step too small do so because the solution fills with NaN. Inside one 1 ns step a comparator regenerates and the event path starts to switch, its nodes a few fF against about 100 uS, and the kit's PSP103 and r3_cmc models have no Newton step limiting, so one overshooting iterate returns NaN. Every retry at a smaller step then starts from it, so ngspice names the first node of its list (IREF) and the stop moves with node order, step size, method or a 1 pA change elsewhere (the +0.25 mV linearity run at tt stops at 15.03 us, while +0.246, +0.248, +0.252 and +0.254 mV pass). A fix has to keep each step short against the regeneration, and it is judged by how many runs stop over a set of perturbed inputs, never by one run passing. This is still open.
 18. The reference diode of the bias was fed only through a cascode whose gate came from VN, and VN came back through a cascode gated by the same line. That loop had a near-zero-current state, so the operating point failed at ss_cold and start-up took 34 to 44 us. With MREF as a plain diode and MVN driving VN directly, start-up took 15.3 us at tt, 21.7 us at ss_cold and 10.3 us at ff_hot, but the conversion transient at tt then stopped with a time step too small (note 17), so the change was taken back until that cause is found.
 19. A DC sweep point that falls back to gmin stepping settled on a false solution 22 % above its neighbours in one trim seed. The trim bench sweeps the codes both ways and solves each code where the two sweeps disagree as its own operating point.
 20. Dynamic bias on the comparators' input-pair tail kicked the threshold node by about 4 mV through the pair's gate capacitance, which undid the decision and made the comparator oscillate with a period of about 40 ns. Dynamic bias belongs on the stages after the first. The comparators are not yet redesigned.
