@@ -119,7 +119,7 @@ def main():
         results = {}
         for sign, signal_sign in (("pos", 1), ("neg", -1)):
             params = {"trim_code": int(trim["trim_code"][0]), "r_zero": float(trim["r_sens_ohm"][0]),
-                      "v_sens": float(trim["v_sens"][0]), "signal_sign": signal_sign}
+                      "v_sens": float(trim["v_sens"][0]), "signal_v": signal_sign * SIGNAL_UV * 1e-6}
             run_folder = folder / sign
             run_folder.mkdir(exist_ok=True)
             run_ngspice(compose_deck(CONVERT_DECK, header, netlist, params, channel), "convert", run_folder)

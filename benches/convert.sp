@@ -19,7 +19,7 @@ RPTAT  iptat   0       10meg
 CPTAT  iptat   0       1p
 
 * the sensor carries the mismatch and the signal
-RSENS  sens    0       {r_zero * (1 + signal_sign * 0.7m / v_sens)}
+RSENS  sens    0       {r_zero * (1 + signal_v / v_sens)}
 RREF   ref     0       5k
 
 * ----------------------------------------------------------------------------
