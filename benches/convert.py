@@ -41,17 +41,30 @@ def compose_deck(template, header, netlist, params, extra_includes=()):
 
 def run_ngspice(deck_text, name, folder):
     """Run one deck in batch mode, failing on any error in its log."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    with log.open("w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
-    problem = FAILURE.search(text)
-    if status != 0 or problem:
-        where = problem.group(0).strip() if problem else f"exit status {status}"
-        raise RuntimeError(f"{name}: ngspice failed ({where}), see {log}")
+    run_ngspice_together([(deck_text, name, folder)])
+
+
+def run_ngspice_together(jobs):
+    """Run decks side by side, one ngspice each, failing on any error in a log."""
+    running = []
+    for deck_text, name, folder in jobs:
+        (folder / f"{name}.sp").write_text(deck_text)
+        log = folder / f"{name}.log"
+        stream = log.open("w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        running.append((process, stream, name, log))
+
+    problems = []
+    for process, stream, name, log in running:
+        status = process.wait()
+        stream.close()
+        problem = FAILURE.search(log.read_text())
+        if status != 0 or problem:
+            where = problem.group(0).strip() if problem else f"exit status {status}"
+            problems.append(f"{name}: ngspice failed ({where}), see {log}")
+    if problems:
+        raise RuntimeError("; ".join(problems))
 
 
 # ----------------------------------------------------------------------------
@@ -115,15 +128,17 @@ def main():
         run_ngspice(compose_deck(TRIM_DECK, header, netlist, {}), "convert_trim", folder)
         trim = read_table(folder / "convert_trim.dat")
 
+        # the two signs run side by side, each in its own folder
         channel = [ROOT / "spice" / "bb_channel.spice"]
-        results = {}
+        jobs = []
         for sign, signal_sign in (("pos", 1), ("neg", -1)):
             params = {"trim_code": int(trim["trim_code"][0]), "r_zero": float(trim["r_sens_ohm"][0]),
                       "v_sens": float(trim["v_sens"][0]), "signal_v": signal_sign * SIGNAL_UV * 1e-6}
             run_folder = folder / sign
             run_folder.mkdir(exist_ok=True)
-            run_ngspice(compose_deck(CONVERT_DECK, header, netlist, params, channel), "convert", run_folder)
-            results[sign] = read_table(run_folder / "convert.dat")
+            jobs.append((compose_deck(CONVERT_DECK, header, netlist, params, channel), "convert", run_folder))
+        run_ngspice_together(jobs)
+        results = {sign: read_table(folder / sign / "convert.dat") for sign in ("pos", "neg")}
 
         figures = conversion_figures(trim, results["pos"], results["neg"],
                                      read_table(folder / "pos" / "convert_events.dat"), vdd_v)

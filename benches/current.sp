@@ -50,7 +50,7 @@ XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 t
 
 .control
 save vdd#branch v(sens) v(ref) ev_up ev_dn
-tran 1n 30u 0 1n
+tran 10n 30u 0 10n
 let n_last = length(time) - 1
 let t_last = time[n_last]
 if t_last < 29.99u

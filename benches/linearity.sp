@@ -66,9 +66,9 @@ foreach signal 1000 -1000 250
   let r_run = r_zero * (1 + $signal * 1u / v_sens)
   alter rsens = $&r_run
   save ev_up ev_dn
-  * Keep the step limit at 1 ns. A 2 ns limit moved the event period by 0.03 %
-  * against 1 ns and a 5 ns limit by 14 %, beyond the 0.01 % the rate needs.
-  tran 1n 20.2u 0 1n
+  * With chgtol at 1e-16 C the steps shorten at each event by themselves, and a
+  * 10 ns limit gives the 1 mV event period within 0.005 % of a 1 ns run at 1e-18 C.
+  tran 10n 20.2u 0 10n
   set point = $curplot
   let n_last = length(time) - 1
   let t_last = time[n_last]

@@ -15,17 +15,6 @@ bobbridge recovery of the reset loop from an overload
 .csparam tend       = {tend}
 .csparam treference = {treference}
 
-* The transient stops with 'timestep too small' at a dump in overload, where
-* VINT is pulled below ground. A 1 TOhm shunt on every node carries it through
-* and draws about 1 pA per node.
-.option rshunt = 1e12
-
-* Without these hints the operating point does not converge at ss_cold, and
-* the transient starts from an unsettled bias with both trim DACs off.
-* Start-up from a supply ramp is the startup bench's concern.
-.nodeset v(iref)={vdd-0.67} v(xdut.vbp)={vdd-0.67} v(xdut.vbpc)={vdd-0.76}
-+        v(xdut.xbias.vn)=0.36
-
 * ----------------------------------------------------------------------------
 * Supply, reference currents and matched bridge
 * ----------------------------------------------------------------------------
@@ -138,7 +127,7 @@ let t_stopped = 0
 let t_last = 0
 save ev_up ev_dn xdut.vint xdut.x
 stop when time > $&t_step
-tran 1n $&t_end 0 1n
+tran 10n $&t_end 0 10n
 set point = $curplot
 setplot $work
 let t_stopped = {$point}.time[length({$point}.time) - 1]
@@ -165,7 +154,7 @@ alter @vs6[pwl] = [ 0 $&high 1 $&high ]
 alter rsens = $&r_signal
 let t_last = 0
 save ev_up ev_dn xdut.vint xdut.x
-tran 1n $&t_reference 0 1n
+tran 10n $&t_reference 0 10n
 set point = $curplot
 setplot $work
 let t_last = {$point}.time[length({$point}.time) - 1]

@@ -28,3 +28,8 @@ Each failure met while the channel was built is listed below with its cause and 
 19. A DC sweep point that falls back to gmin stepping settled on a false solution 22 % above its neighbours in one trim seed. The trim bench sweeps the codes both ways and solves each code where the two sweeps disagree as its own operating point.
 20. Dynamic bias on the comparators' input-pair tail kicked the threshold node by about 4 mV through the pair's gate capacitance, which undid the decision and made the comparator oscillate with a period of about 40 ns. Dynamic bias belongs on the stages after the first. The comparators are not yet redesigned.
 21. The integration and reset capacitors of 22.5 um squares are 0.763 pF, not the 1.0 pF of the plan, and the gain reads 4.4 % high at tt. Squares of 23 um (0.797 pF) would centre it, but with them the conversion transient at tt stopped with a time step too small (note 17), so the 22.5 um squares stay for now.
+22. Note 17 left the cause of the NaN step open. ngspice judges a step by the charge error of each capacitor against chgtol, 1e-14 C by default, which lets a 1 fF logic net move by 10 V in one step unnoticed. So the steps never shortened at an event, and each latch in the reset block regenerated inside one step. With chgtol at 1e-16 C the steps shorten at every event by themselves. Over eight perturbed 20 us runs at tt on the netlists of commit 6d09e4a (+-1, +-0.5, +0.7, -0.7, +0.246 and +0.254 mV) none stopped with a 10 ns limit, where one of eight stopped at the default with a 1 ns limit, and the 1 mV event period agrees with a 1 ns run at 1e-18 C within 0.005 %. Wire loads of 1 fF on the reset block's nets alone did not help (one of nine stopped).
+23. With the plain reference diode, start-up at ss_cold still took 21.7 us, because VBPC was set by 1 uA into about 27 pF of cascode gates in the trim legs, and as VBPC fell the legs' gate charge pulled IREF low. MCB and NCB now carry 4 uA, and MCB has its own degeneration resistor so that RREF keeps the legs' current ratio. Start-up reads 9.3, 14.7 and 9.4 us at tt, ss_cold and ff_hot.
+24. The T^2 tail stops cancelling G_m / V_q at ff and 105 C, because the translinear loop reads 9.2 % above its ideal product there against 5.2 to 5.7 % at 27 C. A law shared by the three processes cannot absorb that, so the tail law is unchanged until the cause (moderate inversion in the densest devices, or leakage) is found.
+25. A control-language loop variable called ``temp`` sets the simulator option of that name as a word, which ngspice reports as a bad type. The gain-law bench loops over ``celsius``.
+26. A first redesign of the comparators did not reach 2 ns within 15 uA. After the input pair, each stage runs at about 1 to 1.5 uA into 3 to 5 fF, about 1 GHz a stage, and a mirror chain ending in an inverter rests one PMOS gate voltage below the supply instead of at the inverter's threshold, which leaves 0.3 to 1.2 mV of systematic offset. A PMOS gain stage loaded by a current source mirrored from the bias cut the offset to 0.1 to 0.2 mV at 5.2 ns. Reaching 2 ns needs about twice the current in the later stages or a regenerative stage. The committed comparators are unchanged.
