@@ -29,14 +29,44 @@ FAILURE = re.compile(r"^\s*(error\b|error:|fatal\b)|simulation\(s\) aborted|Time
 # Decks
 # ----------------------------------------------------------------------------
 
-def compose_deck(template, header, netlist, params, extra_includes=()):
+def compose_deck(template, header, netlist, params, extra_includes=(), extra_lines=()):
     """Template with the corner header, the cells and the given parameters."""
     lines = template.read_text().replace("$ROOT", str(ROOT)).splitlines()
     title, body = lines[0], lines[1:]
     head = [title, f'.include "{header}"', f'.include "{netlist}"']
     head += [f'.include "{path}"' for path in extra_includes]
     head += [f".param {name} = {value!r}" for name, value in params.items()]
+    head += list(extra_lines)
     return "\n".join(head + body) + "\n"
+
+
+# fixture instance or node against its place in the channel; nets that the
+# fixture ties off (comparator and delay bias, the ammeter side) are left out
+FIXTURE_PLACES = {"xbias": "xdut.xbias", "xtrims": "xdut.xtrim_s", "xtrimr": "xdut.xtrim_r",
+                  "xota": "xdut.xota", "xint": "xdut.xint", "xthr": "xdut.xthr"}
+FIXTURE_NETS = {"vbp", "vbpc", "itail", "ip_ota", "in_ota", "in_int", "in_thr", "vzero", "x",
+                "vint", "vth_hi", "vth_lo"}
+BENCH_NETS = {"iref", "iptat", "sens", "ref"}
+
+
+def nodeset_lines(path):
+    """Node sets for the channel from the trim fixture's operating point."""
+    pairs = []
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        name, value = match.group(1), float(match.group(2))
+        head, _, rest = name.partition(".")
+        if head in FIXTURE_PLACES and rest:
+            pairs.append((f"{FIXTURE_PLACES[head]}.{rest}", value))
+        elif name in FIXTURE_NETS:
+            pairs.append((f"xdut.{name}", value))
+        elif name in BENCH_NETS:
+            pairs.append((name, value))
+    if not pairs:
+        raise ValueError(f"{path}: no node of the fixture")
+    return [f".nodeset v({name})={value!r}" for name, value in pairs]
 
 
 def run_ngspice(deck_text, name, folder):
@@ -128,6 +158,11 @@ def main():
         run_ngspice(compose_deck(TRIM_DECK, header, netlist, {}), "convert_trim", folder)
         trim = read_table(folder / "convert_trim.dat")
 
+        # Newton from zero can overshoot into NaN in the kit's MOS model at
+        # ss_cold, and every fallback then starts from it, so the operating point
+        # starts from the fixture's solution
+        seeds = nodeset_lines(folder / "convert_nodes.txt")
+
         # the two signs run side by side, each in its own folder
         channel = [ROOT / "spice" / "bb_channel.spice"]
         jobs = []
@@ -136,7 +171,8 @@ def main():
                       "v_sens": float(trim["v_sens"][0]), "signal_v": signal_sign * SIGNAL_UV * 1e-6}
             run_folder = folder / sign
             run_folder.mkdir(exist_ok=True)
-            jobs.append((compose_deck(CONVERT_DECK, header, netlist, params, channel), "convert", run_folder))
+            jobs.append((compose_deck(CONVERT_DECK, header, netlist, params, channel, seeds),
+                         "convert", run_folder))
         run_ngspice_together(jobs)
         results = {sign: read_table(folder / sign / "convert.dat") for sign in ("pos", "neg")}
 

@@ -130,8 +130,10 @@ end
 * Residual offset and transconductance at that code
 * ----------------------------------------------------------------------------
 
+* its node voltages seed the operating points of the conversion decks
 op
 set point = $curplot
+print all > convert_nodes.txt
 setplot $work
 let i_zero = {$point}.i(vamm)
 let v_sens = {$point}.v(sens)
