@@ -71,8 +71,11 @@ IRMP   vint_p  0       pwl(0 0 20n 0 20.1n {cint * rate})
 * Comparators loaded by the event latch set inputs
 * ----------------------------------------------------------------------------
 
-XCMPN  vddn 0 vint_n vth_hi cmp_up ip_cmp bb_comparator_n
-XCMPP  vddp 0 vth_lo vint_p cmp_dn in_cmp bb_comparator_p
+VKN    vth_hi  inn_n   0
+VKP    vth_lo  inp_p   0
+
+XCMPN  vddn 0 vint_n inn_n  cmp_up ip_cmp bb_comparator_n
+XCMPP  vddp 0 inp_p  vint_p cmp_dn in_cmp bb_comparator_p
 
 XLUP   lup     cmp_up  vddn vddn sg13_lv_pmos w=1u l=0.13u ng=1
 XLUN   lup     cmp_up  0    0    sg13_lv_nmos w=1u l=0.13u ng=1
@@ -82,19 +85,19 @@ CWUP   cmp_up  0       5f
 CWDN   cmp_dn  0       5f
 
 * ----------------------------------------------------------------------------
-* Ramps at 0.29 and 0.07 mV/ns and a slow ramp for the offset
+* Ramps at 0.29, 0.07 and 0.47 mV/ns and DC sweeps for the offset
 * ----------------------------------------------------------------------------
 
 .control
-save vint_n vint_p vth_hi vth_lo cmp_up cmp_dn vddn#branch vddp#branch vamn#branch vamp#branch
+save vint_n vint_p vth_hi vth_lo cmp_up cmp_dn vddn#branch vddp#branch vamn#branch vamp#branch vkn#branch vkp#branch
 
 * runs: two input levels, each at three ramp rates
 compose level_hi values 0.55   0.55   0.55   0.90   0.90   0.90
 compose level_lo values 0.20   0.20   0.20   0.55   0.55   0.55
-compose ramps    values 0.29e6 0.07e6 2.9e3  0.29e6 0.07e6 2.9e3
-compose starts   values 3e-3   3e-3   2e-3   3e-3   3e-3   2e-3
-compose steps    values 20e-12 50e-12 200e-12 20e-12 50e-12 200e-12
-compose kinds    values 0      1      2      0      1      2
+compose ramps    values 0.29e6 0.07e6 0.47e6 0.29e6 0.07e6 0.47e6
+compose starts   values 3e-3   3e-3   3e-3   3e-3   3e-3   3e-3
+compose steps    values 20e-12 50e-12 20e-12 20e-12 50e-12 20e-12
+compose kinds    values 0      1      3      0      1      3
 
 let half = 0.5 * @vddn[dc]
 let fails = 0
@@ -102,10 +105,14 @@ let delay_n_ns = 0
 let delay_p_ns = 0
 let delay_n_slow_ns = 0
 let delay_p_slow_ns = 0
+let delay_n_fast_ns = 0
+let delay_p_fast_ns = 0
 let offset_n_mv = 0
 let offset_p_mv = 0
 let kick_n_fc = 0
 let kick_p_fc = 0
+let kick_th_n_fc = 0
+let kick_th_p_fc = 0
 let static_n_ua = 0
 let static_p_ua = 0
 
@@ -146,6 +153,8 @@ while k < 6
     meas tran idd_p avg vddp#branch from=10n to=19n
     meas tran iamn avg vamn#branch from=10n to=19n
     meas tran iamp avg vamp#branch from=10n to=19n
+    meas tran ikn avg vkn#branch from=10n to=19n
+    meas tran ikp avg vkp#branch from=10n to=19n
 
     * charge into the bias line, largest excursion up to 10 ns after the edge
     let qn = integ(vamn#branch - iamn)
@@ -157,16 +166,26 @@ while k < 6
     meas tran qp_hi max qp from=19n to=$&wend_p
     meas tran qp_lo min qp from=19n to=$&wend_p
 
+    * charge into the threshold inputs over the same windows
+    let tn = integ(vkn#branch - ikn)
+    let tp = integ(vkp#branch - ikp)
+    meas tran tn_hi max tn from=19n to=$&wend_n
+    meas tran tn_lo min tn from=19n to=$&wend_n
+    meas tran tp_hi max tp from=19n to=$&wend_p
+    meas tran tp_lo min tp from=19n to=$&wend_p
+
     let delay_n = 1e9 * (ton - tcn)
     let delay_p = 1e9 * (top - tcp)
     let over_n = 1e3 * odn
     let over_p = 1e3 * odp
     let kick_n = 1e15 * max(abs(qn_hi), abs(qn_lo))
     let kick_p = 1e15 * max(abs(qp_hi), abs(qp_lo))
+    let kick_th_n = 1e15 * max(abs(tn_hi), abs(tn_lo))
+    let kick_th_p = 1e15 * max(abs(tp_hi), abs(tp_lo))
     let static_n = -1e6 * idd_n
     let static_p = -1e6 * (idd_p + iamp)
     let rate_mv = 1e-6 * v_rate
-    echo "run $&k at VTH_HI $&v_hi VTH_LO $&v_lo, $&rate_mv mV/ns: delay $&delay_n and $&delay_p ns, overdrive $&over_n and $&over_p mV, kick $&kick_n and $&kick_p fC, static $&static_n and $&static_p uA"
+    echo "run $&k at VTH_HI $&v_hi VTH_LO $&v_lo, $&rate_mv mV/ns: delay $&delay_n and $&delay_p ns, overdrive $&over_n and $&over_p mV, kick $&kick_n and $&kick_p fC, threshold kick $&kick_th_n and $&kick_th_p fC, static $&static_n and $&static_p uA"
 
     setplot const
     if kind = 0
@@ -174,6 +193,8 @@ while k < 6
       let delay_p_ns = max(delay_p_ns, {$run}.delay_p)
       let kick_n_fc = max(kick_n_fc, {$run}.kick_n)
       let kick_p_fc = max(kick_p_fc, {$run}.kick_p)
+      let kick_th_n_fc = max(kick_th_n_fc, {$run}.kick_th_n)
+      let kick_th_p_fc = max(kick_th_p_fc, {$run}.kick_th_p)
       let static_n_ua = max(static_n_ua, {$run}.static_n)
       let static_p_ua = max(static_p_ua, {$run}.static_p)
     end
@@ -181,13 +202,9 @@ while k < 6
       let delay_n_slow_ns = max(delay_n_slow_ns, {$run}.delay_n)
       let delay_p_slow_ns = max(delay_p_slow_ns, {$run}.delay_p)
     end
-    if kind = 2
-      if abs({$run}.over_n) > abs(offset_n_mv)
-        let offset_n_mv = {$run}.over_n
-      end
-      if abs({$run}.over_p) > abs(offset_p_mv)
-        let offset_p_mv = {$run}.over_p
-      end
+    if kind = 3
+      let delay_n_fast_ns = max(delay_n_fast_ns, {$run}.delay_n)
+      let delay_p_fast_ns = max(delay_p_fast_ns, {$run}.delay_p)
     end
   else
     echo "error: a comparator did not trip in run $&k, crossings at $&tcn and $&tcp s, edges at $&ton and $&top s"
@@ -198,23 +215,92 @@ while k < 6
   let k = k + 1
 end
 
+* DC sweeps from the untripped side, because a sweep from the tripped side
+* finds the release point. The sweeps span 8 mV each way since gate leakage
+* through the 100 MOhm returns moves VINT by about 3 mV at ff_hot.
+compose dc_hi values 0.55 0.90
+compose dc_lo values 0.20 0.55
+let k = 0
+while k < 2
+  let v_hi = dc_hi[k]
+  let v_lo = dc_lo[k]
+  let n_from = v_hi - 8e-3
+  let n_to = v_hi + 8e-3
+  let p_hold = v_lo + 8e-3
+  alterparam vhi = $&v_hi
+  alterparam vlo = $&v_lo
+  alterparam start = 3e-3
+  reset
+  alter vstp dc = $&p_hold
+  dc vstn $&n_from $&n_to 2e-6
+  set run = $curplot
+  let dn = v(vint_n) - v(vth_hi)
+  let odn = -1
+  meas dc odn find dn when v(cmp_up)=const.half rise=1
+  if odn = -1
+    echo "error: bb_comparator_n did not trip in the DC sweep at VTH_HI $&v_hi"
+    setplot const
+    let fails = fails + 1
+  else
+    setplot const
+    let over = 1e3 * {$run}.odn
+    echo "DC sweep at VTH_HI $&v_hi: offset $&over mV"
+    if abs(over) > abs(offset_n_mv)
+      let offset_n_mv = over
+    end
+  end
+  destroy $run
+
+  let p_from = v_lo + 8e-3
+  let p_to = v_lo - 8e-3
+  let n_hold = v_hi - 8e-3
+  reset
+  alter vstn dc = $&n_hold
+  dc vstp $&p_from $&p_to -2e-6
+  set run = $curplot
+  let dp = v(vth_lo) - v(vint_p)
+  let odp = -1
+  meas dc odp find dp when v(cmp_dn)=const.half rise=1
+  if odp = -1
+    echo "error: bb_comparator_p did not trip in the DC sweep at VTH_LO $&v_lo"
+    setplot const
+    let fails = fails + 1
+  else
+    setplot const
+    let over = 1e3 * {$run}.odp
+    echo "DC sweep at VTH_LO $&v_lo: offset $&over mV"
+    if abs(over) > abs(offset_p_mv)
+      let offset_p_mv = over
+    end
+  end
+  destroy $run
+  let k = k + 1
+end
+
 if fails > 0
   echo "error: $&fails runs did not trip"
   quit 1
 end
 
-* offset is the overdrive at the output edge on the slow ramp
+* offset is the overdrive at the output edge in a DC sweep
 let offset_mismatch_mv = offset_n_mv - offset_p_mv
+let delay_mismatch_ns = delay_n_ns - delay_p_ns
 echo "delay_n_ns = $&delay_n_ns"
 echo "delay_p_ns = $&delay_p_ns"
 echo "delay_n_slow_ns = $&delay_n_slow_ns"
 echo "delay_p_slow_ns = $&delay_p_slow_ns"
+echo "delay_n_fast_ns = $&delay_n_fast_ns"
+echo "delay_p_fast_ns = $&delay_p_fast_ns"
 echo "offset_n_mv = $&offset_n_mv"
 echo "offset_p_mv = $&offset_p_mv"
 echo "kick_n_fc = $&kick_n_fc"
 echo "kick_p_fc = $&kick_p_fc"
+echo "kick_th_n_fc = $&kick_th_n_fc"
+echo "kick_th_p_fc = $&kick_th_p_fc"
 echo "static_n_ua = $&static_n_ua"
 echo "static_p_ua = $&static_p_ua"
+echo "offset_mismatch_mv = $&offset_mismatch_mv"
+echo "delay_mismatch_ns = $&delay_mismatch_ns"
 quit 0
 .endc
 

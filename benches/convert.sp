@@ -6,9 +6,9 @@ bobbridge whole-channel conversion at +0.7 and -0.7 mV
 .param tclk = {1/16.384e6}
 
 * At ss_cold the operating point of one sign filled with NaN in every fallback.
-* Node sets from the trim fixture, which the bench script adds, and 100 GOhm
-* from each node let it converge, and leak 5 pA at X, 0.02 uV of input offset.
-.option rshunt = 1e11
+* Node sets from the trim fixture, which the bench script adds, and 10 GOhm
+* from each node let it converge, and leak 53 pA at X, 0.17 uV of input offset.
+.option rshunt = 1e10
 
 * ----------------------------------------------------------------------------
 * Supply, reference currents and bridge

@@ -83,11 +83,11 @@ foreach place 1 2
     save ev_up ev_dn
     * With chgtol at 1e-16 C the steps shorten at each event by themselves, and a
     * 10 ns limit gives the 1 mV event period within 0.005 % of a 1 ns run at 1e-18 C.
-    tran 10n 12.2u 0 10n
+    tran 10n 8.2u 0 10n
     set point = $curplot
     let n_last = length(time) - 1
     let t_last = time[n_last]
-    if t_last < 12.19u
+    if t_last < 8.19u
       echo "error: the run at $signal uV ended at" $&t_last
       quit 1
     end

@@ -196,3 +196,71 @@ The table lists the findings.
      - medium
      - Open. Fewer and slower digital stages in the reset loop's logic.
      - listed in signoff/pending (bench_times)
+
+1.4 Faults of the first landing
+-------------------------------
+
+The first landing was reviewed by running each bench once on a fresh clone and
+reading the netlists and the conversion deck's waveforms. It found three faults of
+the benches (B1 to B3) and nine of the circuit (F1 to F9). The table gives each
+fault, its fix and the run that shows it. A run named by a commit was made on the
+schematic of that commit with ``signoff sim`` at the corner given. "With chgtol"
+means with the sign-off options of commit 28c1f86 (chgtol 1e-16 C, 10 ns step
+limit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - fault
+     - fix
+     - run
+   * - B1
+     - The conversion deck computed its count in the transient's plot, where the level vector did not exist, and went on after each error.
+     - The count reads the level from the working plot, and the bench is a command that fails on any ngspice error (design note 15).
+     - convert at tt, commit 2d51cf5: count 94 and -85, gain error 1.29 %
+   * - B2
+     - ``wrdata linearity_$signal.dat`` looked up a variable called signal.dat.
+     - The decks write ``{$signal}`` (design note 14).
+     - linearity at tt, commit 58217d0 with chgtol: three tables written, error 0.718 %
+   * - B3
+     - Every transient ran with a 1 ns step limit, the trim search ran inside the conversion transient, and the conversion bench passed the 30-minute limit.
+     - chgtol of 1e-16 C shortens the steps at each event, so the event benches take a 10 ns limit (1 mV period within 0.005 % of a 1 ns run at 1e-18 C). The trim search is its own DC deck (8 s), and the two signs run side by side. The bench times are kept in doc/bench_times.rst.
+     - convert at tt: 14.3 min, still over the 10 minutes a bench may take (pending, bench_times)
+   * - F1
+     - Transients stopped with a time step too small at node iref.
+     - A 1 ns step crossed a latch's regeneration on fF nets, which the default chgtol never questions, and the kit's MOS model returned NaN (design notes 17 and 22). chgtol is 1e-16 C. The overload bench's 1 TOhm shunt and node sets are gone.
+     - eight perturbed 20 us runs at tt on the netlists of 6d09e4a with none stopped; overload at tt, commit 58217d0 with chgtol, without shunts: recovery in 2.19 us to within 0.32 %
+   * - F2
+     - The stability bench multiplied the gains of two ideally driven copies.
+     - Each loop is broken once in a checked copy of its cell and measured by double injection (design note 11).
+     - stability at tt, commit 58217d0: 83.7 degrees worst loop; CI run of 6d09e4a: 74.1 degrees worst at ff_hot
+   * - F3
+     - Start-up took 43.8 us at tt and had not settled at ss_cold.
+     - A plain reference diode, VN without cascode, and a 4 uA feed of the cascode gates (design notes 18 and 23).
+     - startup, commit 58217d0: 9.28, 14.70 and 9.42 us at tt, ss_cold and ff_hot
+   * - F4
+     - The OTA gave 97 % of 13.9 uVrms, all flicker.
+     - Degenerated long-channel fold sources, an own replica branch and a 6,000 um2 input pair (design notes 9 and 10).
+     - noise, CI run of 6d09e4a: 2.86 to 2.89 uVrms over the three corners
+   * - F5
+     - V_q+ and V_q- differed by 3.2 mV at tt.
+     - Both threshold stacks built alike in their own wells, bulk on source.
+     - window, commit 28c1f86: 0.49 to 1.05 mV at tt, up to 2.02 mV at ss_cold; open (threshold_centring)
+   * - F6
+     - V_q rose x1.44 from -40 to 105 C, so the T^2 tail did not flatten G_m / V_q.
+     - The DC gain-law bench measures G_m / V_q at nine points; the threshold stacks now give V_q independent of the process at 27 C.
+     - gain_law, commit 28c1f86: drift 1.15 % at tt, 2.95 % at ss and 6.83 % at ff against 1 %; open (sensitivity)
+   * - F7
+     - The gain sat near -5 % at tt.
+     - The rebuilt threshold block raised V_q at tt from 182 to 187.5 mV. The dump does not yet settle at ss_cold (C1).
+     - convert, commit 2d51cf5: 1.29 % at tt and 5.55 % at ss_cold; 20.70 % at ff_hot on commit 28c1f86 (pending)
+   * - F8
+     - Switch drive at 1.08 V, ss and -40 C, overload recovery and the count boundary had no run.
+     - The overload bench is in the configuration and runs without shunts. The count boundary has its measurement test (DR11). Switch drive is open.
+     - overload at tt as in F1; switch_drive and overload_row stay pending
+   * - F9
+     - CMRR at ff_hot was 61.8 dB, from the trim legs' leakage.
+     - Longer bit switches, wider on the upper bits (design note 8).
+     - cmrr, CI run of 6d09e4a: 83.5 dB worst over 30 seeds at ff_hot

@@ -18,6 +18,61 @@ C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=VZERO}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {one finger of M1 at 5 uA, one eighth of its current} 40 -460 0 0 0.15 0.15 {}
+T {feed cascodes} 480 -590 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -500 0 0 {name=CU1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -530 0 1 {name=LAB_CU1s sig_type=std_logic lab=QU1}
+C {lab_pin.sym} 460 -500 0 0 {name=LAB_CU1g sig_type=std_logic lab=KC}
+C {lab_pin.sym} 500 -470 0 1 {name=LAB_CU1d sig_type=std_logic lab=GU1}
+C {lab_pin.sym} 500 -500 0 1 {name=LAB_CU1b sig_type=std_logic lab=VDD}
+T {holds every unit at one V_ds} 520 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -500 0 0 {name=CU2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -530 0 1 {name=LAB_CU2s sig_type=std_logic lab=QU2}
+C {lab_pin.sym} 700 -500 0 0 {name=LAB_CU2g sig_type=std_logic lab=KC}
+C {lab_pin.sym} 740 -470 0 1 {name=LAB_CU2d sig_type=std_logic lab=GU2}
+C {lab_pin.sym} 740 -500 0 1 {name=LAB_CU2b sig_type=std_logic lab=VDD}
+T {as XCU1} 760 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -500 0 0 {name=CL1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -530 0 1 {name=LAB_CL1s sig_type=std_logic lab=QL1}
+C {lab_pin.sym} 940 -500 0 0 {name=LAB_CL1g sig_type=std_logic lab=KC}
+C {lab_pin.sym} 980 -470 0 1 {name=LAB_CL1d sig_type=std_logic lab=GL1}
+C {lab_pin.sym} 980 -500 0 1 {name=LAB_CL1b sig_type=std_logic lab=VDD}
+T {as XCU1} 1000 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=CL2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -530 0 1 {name=LAB_CL2s sig_type=std_logic lab=QL2}
+C {lab_pin.sym} 1180 -500 0 0 {name=LAB_CL2g sig_type=std_logic lab=KC}
+C {lab_pin.sym} 1220 -470 0 1 {name=LAB_CL2d sig_type=std_logic lab=GL2}
+C {lab_pin.sym} 1220 -500 0 1 {name=LAB_CL2b sig_type=std_logic lab=VDD}
+T {as XCU1} 1240 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -500 0 0 {name=CR l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -530 0 1 {name=LAB_CRs sig_type=std_logic lab=QR}
+C {lab_pin.sym} 1420 -500 0 0 {name=LAB_CRg sig_type=std_logic lab=KC}
+C {lab_pin.sym} 1460 -470 0 1 {name=LAB_CRd sig_type=std_logic lab=NG}
+C {lab_pin.sym} 1460 -500 0 1 {name=LAB_CRb sig_type=std_logic lab=VDD}
+T {two units, as XCU1} 1480 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -500 0 0 {name=PK l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -530 0 1 {name=LAB_PKs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1660 -500 0 0 {name=LAB_PKg sig_type=std_logic lab=KC}
+C {lab_pin.sym} 1700 -470 0 1 {name=LAB_PKd sig_type=std_logic lab=KC}
+C {lab_pin.sym} 1700 -500 0 1 {name=LAB_PKb sig_type=std_logic lab=VDD}
+T {dense, leaves the feeds 0.1 V of V_ds} 1720 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -500 0 0 {name=NKD l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 -530 0 1 {name=LAB_NKDd sig_type=std_logic lab=KC}
+C {lab_pin.sym} 1900 -500 0 0 {name=LAB_NKDg sig_type=std_logic lab=NKG}
+C {lab_pin.sym} 1940 -470 0 1 {name=LAB_NKDs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 -500 0 1 {name=LAB_NKDb sig_type=std_logic lab=VSS}
+T {as XNKG, feeds XPK} 1960 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -500 0 0 {name=NKG l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 -530 0 1 {name=LAB_NKGd sig_type=std_logic lab=NKG}
+C {lab_pin.sym} 2140 -500 0 0 {name=LAB_NKGg sig_type=std_logic lab=NKG}
+C {lab_pin.sym} 2180 -470 0 1 {name=LAB_NKGs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 -500 0 1 {name=LAB_NKGb sig_type=std_logic lab=VSS}
+T {own diode, so KC and NG cannot both rest at zero} 2200 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -500 0 0 {name=PKF l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -530 0 1 {name=LAB_PKFs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 -500 0 0 {name=LAB_PKFg sig_type=std_logic lab=IN_THR}
+C {lab_pin.sym} 2420 -470 0 1 {name=LAB_PKFd sig_type=std_logic lab=NKG}
+C {lab_pin.sym} 2420 -500 0 1 {name=LAB_PKFb sig_type=std_logic lab=VDD}
+T {one unit, as XPU1} 2440 -460 0 0 0.15 0.15 {}
 T {stack currents} 0 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MD l=8u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l5 sig_type=std_logic lab=VDD}
@@ -28,40 +83,40 @@ T {reference diode, ten units for the bias sink} 40 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -240 0 0 {name=PU1 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -270 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -240 0 0 {name=l10 sig_type=std_logic lab=IN_THR}
-C {lab_pin.sym} 260 -210 0 1 {name=l11 sig_type=std_logic lab=GU1}
+C {lab_pin.sym} 260 -210 0 1 {name=l11 sig_type=std_logic lab=QU1}
 C {lab_pin.sym} 260 -240 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {one unit, wide so it saturates 0.2 V below VDD} 280 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -240 0 0 {name=PU2 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -270 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 -240 0 0 {name=l14 sig_type=std_logic lab=IN_THR}
-C {lab_pin.sym} 500 -210 0 1 {name=l15 sig_type=std_logic lab=GU2}
+C {lab_pin.sym} 500 -210 0 1 {name=l15 sig_type=std_logic lab=QU2}
 C {lab_pin.sym} 500 -240 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {as XPU1} 520 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -240 0 0 {name=PL1 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -270 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 -240 0 0 {name=l18 sig_type=std_logic lab=IN_THR}
-C {lab_pin.sym} 740 -210 0 1 {name=l19 sig_type=std_logic lab=GL1}
+C {lab_pin.sym} 740 -210 0 1 {name=l19 sig_type=std_logic lab=QL1}
 C {lab_pin.sym} 740 -240 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {as XPU1, same unit for both polarities} 760 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -240 0 0 {name=PL2 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -270 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 -240 0 0 {name=l22 sig_type=std_logic lab=IN_THR}
-C {lab_pin.sym} 980 -210 0 1 {name=l23 sig_type=std_logic lab=GL2}
+C {lab_pin.sym} 980 -210 0 1 {name=l23 sig_type=std_logic lab=QL2}
 C {lab_pin.sym} 980 -240 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {as XPU1} 1000 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=PR l=8u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -270 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -240 0 0 {name=l26 sig_type=std_logic lab=IN_THR}
-C {lab_pin.sym} 1220 -210 0 1 {name=l27 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 1220 -210 0 1 {name=l27 sig_type=std_logic lab=QR}
 C {lab_pin.sym} 1220 -240 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {two units feed the sink reference} 1240 -200 0 0 0.15 0.15 {}
 T {sink of the lower stack} 0 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=N0C l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=N0C l=2u w=4.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l29 sig_type=std_logic lab=NG}
 C {lab_pin.sym} -20 40 0 0 {name=l30 sig_type=std_logic lab=GL1}
 C {lab_pin.sym} 20 70 0 1 {name=l31 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 20 40 0 1 {name=l32 sig_type=std_logic lab=DN}
-T {copy of XLB1, holds DN at VTH_LO} 40 80 0 0 0.15 0.15 {}
+T {XLB1 made 5 % wider for its lower V_ds, so DN meets VTH_LO} 40 80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 40 0 0 {name=N0 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 10 0 1 {name=l33 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 220 40 0 0 {name=l34 sig_type=std_logic lab=NG}
@@ -185,3 +240,24 @@ C {lab_pin.sym} 2640 1050 0 1 {name=l108 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2880 1020 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2880 990 0 1 {name=l109 sig_type=std_logic lab=DZ}
 C {lab_pin.sym} 2880 1050 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3120 1020 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3120 990 0 1 {name=LAB_CW14t sig_type=std_logic lab=KC}
+C {lab_pin.sym} 3120 1050 0 1 {name=LAB_CW14b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3360 1020 0 0 {name=CW15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3360 990 0 1 {name=LAB_CW15t sig_type=std_logic lab=QU1}
+C {lab_pin.sym} 3360 1050 0 1 {name=LAB_CW15b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3600 1020 0 0 {name=CW16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3600 990 0 1 {name=LAB_CW16t sig_type=std_logic lab=QU2}
+C {lab_pin.sym} 3600 1050 0 1 {name=LAB_CW16b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3840 1020 0 0 {name=CW17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3840 990 0 1 {name=LAB_CW17t sig_type=std_logic lab=QL1}
+C {lab_pin.sym} 3840 1050 0 1 {name=LAB_CW17b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4080 1020 0 0 {name=CW18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4080 990 0 1 {name=LAB_CW18t sig_type=std_logic lab=QL2}
+C {lab_pin.sym} 4080 1050 0 1 {name=LAB_CW18b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4320 1020 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4320 990 0 1 {name=LAB_CW19t sig_type=std_logic lab=QR}
+C {lab_pin.sym} 4320 1050 0 1 {name=LAB_CW19b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4560 1020 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4560 990 0 1 {name=LAB_CW20t sig_type=std_logic lab=NKG}
+C {lab_pin.sym} 4560 1050 0 1 {name=LAB_CW20b sig_type=std_logic lab=VSS}
