@@ -21,6 +21,16 @@ RUN_END_S   = 68e-6
 TRIM_DECK   = ROOT / "benches" / "convert_trim.sp"
 CONVERT_DECK = ROOT / "benches" / "convert.sp"
 
+# inputs tried in turn for the channel's own operating point; each conversion
+# deck then starts from the first that converges
+OP_SIGNALS_V = (0.0, 0.35e-3, -0.35e-3, 0.7e-3, -0.7e-3)
+OP_CONTROL = """.control
+op
+print all > channel_op.nodes
+.endc
+.end
+"""
+
 FAILURE = re.compile(r"^\s*(error\b|error:|fatal\b)|simulation\(s\) aborted|Timestep too small|"
                      r"interrupted due to error|no such command|Unable to open", re.I | re.M)
 
@@ -67,6 +77,42 @@ def nodeset_lines(path):
     if not pairs:
         raise ValueError(f"{path}: no node of the fixture")
     return [f".nodeset v({name})={value!r}" for name, value in pairs]
+
+
+def channel_nodeset_lines(path):
+    """Node sets for every analog node of the channel from its own operating point."""
+    pairs = []
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        name, value = match.group(1), float(match.group(2))
+        if "#" in name or name.startswith("n."):
+            continue
+        pairs.append((name, value))
+    if not pairs:
+        raise ValueError(f"{path}: no node of the channel")
+    return [f".nodeset v({name})={value!r}" for name, value in pairs]
+
+
+def channel_operating_point(header, netlist, params, channel, seeds, folder):
+    """Node sets from the first input of OP_SIGNALS_V whose operating point converges."""
+    body = CONVERT_DECK.read_text().split(".control")[0]
+    template = folder / "convert_op_template.sp"
+    template.write_text(body + OP_CONTROL)
+    problems = []
+    for index, signal_v in enumerate(OP_SIGNALS_V):
+        name = f"convert_op_{index}"
+        nodes = folder / "channel_op.nodes"
+        nodes.unlink(missing_ok=True)
+        try:
+            run_ngspice(compose_deck(template, header, netlist, dict(params, signal_v=signal_v),
+                                     channel, seeds), name, folder)
+        except RuntimeError as problem:
+            problems.append(f"{signal_v * 1e6:+.0f} uV: {problem}")
+            continue
+        return channel_nodeset_lines(nodes)
+    raise RuntimeError("no operating point of the channel converged: " + "; ".join(problems))
 
 
 def run_ngspice(deck_text, name, folder):
@@ -162,13 +208,15 @@ def main():
         # ss_cold, and every fallback then starts from it, so the operating point
         # starts from the fixture's solution
         seeds = nodeset_lines(folder / "convert_nodes.txt")
+        channel = [ROOT / "spice" / "bb_channel.spice"]
+        base = {"trim_code": int(trim["trim_code"][0]), "r_zero": float(trim["r_sens_ohm"][0]),
+                "v_sens": float(trim["v_sens"][0])}
+        seeds = channel_operating_point(header, netlist, base, channel, seeds, folder)
 
         # the two signs run side by side, each in its own folder
-        channel = [ROOT / "spice" / "bb_channel.spice"]
         jobs = []
         for sign, signal_sign in (("pos", 1), ("neg", -1)):
-            params = {"trim_code": int(trim["trim_code"][0]), "r_zero": float(trim["r_sens_ohm"][0]),
-                      "v_sens": float(trim["v_sens"][0]), "signal_v": signal_sign * SIGNAL_UV * 1e-6}
+            params = dict(base, signal_v=signal_sign * SIGNAL_UV * 1e-6)
             run_folder = folder / sign
             run_folder.mkdir(exist_ok=True)
             jobs.append((compose_deck(CONVERT_DECK, header, netlist, params, channel, seeds),

@@ -5,6 +5,11 @@ bobbridge event-rate linearity of the whole channel
 
 .include spice/bb_channel.spice
 
+* Newton from zero can overshoot into NaN in the kit's MOS model, and every
+* fallback of the operating point then starts from it. 10 GOhm from each node
+* lets it converge, and leaks about 50 pA at X, 0.17 uV of input offset.
+.option rshunt = 1e10
+
 
 * ----------------------------------------------------------------------------
 * Supply, reference currents and matched bridge at mid code

@@ -5,6 +5,11 @@ bobbridge recovery of the reset loop from an overload
 
 .include spice/bb_channel.spice
 
+* Newton from zero can overshoot into NaN in the kit's MOS model, and every
+* fallback of the operating point then starts from it. 10 GOhm from each node
+* lets it converge, and leaks about 50 pA at X, 0.17 uV of input offset.
+.option rshunt = 1e10
+
 .param trelease   = 200n
 .param tstep      = 4.2u
 .param tend       = 14.5u

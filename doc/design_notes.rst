@@ -32,10 +32,14 @@ Each failure met while the channel was built is listed below with its cause and 
 23. With the plain reference diode, start-up at ss_cold still took 21.7 us, because VBPC was set by 1 uA into about 27 pF of cascode gates in the trim legs, and as VBPC fell the legs' gate charge pulled IREF low. MCB and NCB now carry 4 uA, and MCB has its own degeneration resistor so that RREF keeps the legs' current ratio. Start-up reads 9.3, 14.7 and 9.4 us at tt, ss_cold and ff_hot.
 24. The T^2 tail stops cancelling G_m / V_q at ff and 105 C, because the translinear loop reads 9.2 % above its ideal product there against 5.2 to 5.7 % at 27 C. A law shared by the three processes cannot absorb that, so the tail law is unchanged until the cause (moderate inversion in the densest devices, or leakage) is found.
 25. A control-language loop variable called ``temp`` sets the simulator option of that name as a word, which ngspice reports as a bad type. The gain-law bench loops over ``celsius``.
-26. A first redesign of the comparators did not reach 2 ns within 15 uA. After the input pair, each stage runs at about 1 to 1.5 uA into 3 to 5 fF, about 1 GHz a stage, and a mirror chain ending in an inverter rests one PMOS gate voltage below the supply instead of at the inverter's threshold, which leaves 0.3 to 1.2 mV of systematic offset. A PMOS gain stage loaded by a current source mirrored from the bias cut the offset to 0.1 to 0.2 mV at 5.2 ns. Reaching 2 ns needs about twice the current in the later stages or a regenerative stage. The committed comparators are unchanged.
+26. A first redesign of the comparators did not reach 2 ns within 15 uA. After the input pair, each stage runs at about 1 to 1.5 uA into 3 to 5 fF, about 1 GHz a stage, and a mirror chain ending in an inverter rests one PMOS gate voltage below the supply instead of at the inverter's threshold, which leaves 0.3 to 1.2 mV of systematic offset. A PMOS gain stage loaded by a current source mirrored from the bias cut the offset to 0.1 to 0.2 mV at 5.2 ns. Reaching 2 ns needs about twice the current in the later stages or a regenerative stage. That redesign was not committed.
 27. In the first rebuilt threshold block only the lower stack's current passed through an NMOS sink, whose reference sat at another drain voltage, and the PMOS feeds change their current by about 2 %/V of drain voltage. The sink ran 0.4 % above the two lower feeds, so V_q- sat 0.5 to 2 mV above V_q+ (window bench, commit 28c1f86). Cascoding every feed and the sink reference from one gate equalised the units to 0.006 % and cut the difference to -0.09 to -0.29 mV at tt and -0.03 to -0.15 mV at ff_hot, but at ss_cold and 1.08 V the upper cascodes fall into triode (up to -1.42 mV left).
 28. A stack diode of 12 by 1 um at 0.5 uA has 0.266 V of V_gs at ss and -40 C but 0.054 V at ff and 105 C. No one density gives both 0.2 V of source margin at ss_cold and 1.08 V and a diode in saturation at ff_hot, where V_q flattens near 214 mV and G_m / V_q drifts by 6.8 %. The diodes need a drain voltage that does not follow their gate voltage. This is still open.
 29. A boosted NMOS dump switch in place of the transmission gate settles C_r to 0.034 mV of X at every corner (12.6 mV at ss_cold before), but dumping 0.14 pC through about 1 kOhm drives X 40 to 150 mV away from its level, faster than the integrator's loop follows, and the down events at ff_hot lose 11 to 12.5 fC each (a dump block bench on the first rebuilt block). A 20 kOhm series resistor halved the excursion but left 0.39 mV of residue at ss_cold and 10 fC of loss on the down events at ff_hot. An exponential dump moves X by about V_q 7.6 C_r / (T g_m1), so holding X within 10 mV needs a dump at nearly constant current. Neither rebuilt block nor the dump bench is committed, because the bench's operating point fails with the committed block.
 30. The kick of the boosted gate must not be fired by sensing the gate. A kick fired from an inverter on the gate turned the precharge device off before the gate reached VDD, which then settled at 0.89 V at ss_cold. A separate timer fed like the dump timer fixes it.
 31. The event latch and the dump timer have a stable operating point at mid levels (at tt QU 0.62 V, DL 0.62 V, DQ 0.59 V), in which the block holds EV_UP high and the track switch open until the first comparator crossing, 0.7 us after INIT at tt and 1.8 us at ss_cold. Schmitt inputs on the timer nodes would remove that point. This is still open.
 32. The dump block bench first counted the integration between the freeze and the switch's gate edge as injected charge, about 6 fC with a slow gate ramp. Injection is measured against VINT on the ramp just before the freeze.
+33. A current comparison whose load is mirrored from the bias leaves 0.1 to 0.4 mV of offset, because the last stage's trip point follows a current ratio that shifts with the corner. The committed comparators take the gain stage's load from a replica of the gain device at the mirror diode's level, so the stage trips where its input equals the diode voltage. The offsets are 0.03 mV or less at tt, ss_cold and ff_hot (comparator bench, commit 2eba2ba), with 5.1 to 5.9 ns at 0.29 mV/ns against the 2 ns of the plan and up to 0.66 ns of delay difference between the two cells at ff_hot.
+34. The comparator bench read delay times ramp as offset on its slow ramp (2.9 uV/ns gives about 0.06 mV). The offset is taken from a DC sweep from the untripped side, over +-8 mV because gate leakage through the 100 MOhm input returns moves VINT by about 3 mV at ff_hot.
+35. The shared cascode gate of the threshold feeds was first biased by a sink on a node that was itself fed through a cascode on that gate, so the block had a zero-current state. The gain-law bench at tt, -40 C and 1.08 V fell into it and read G_m as 167 uS. The cascode gate has its own diode fed from IN_THR.
+36. The lower threshold stack's sink copies a stack device at a lower drain voltage, so DN sits 2.5 mV below VTH_LO at 27 C. A 5 % wider copy device centres it at tt and 27 C only, because the offset runs from -7.3 mV at ss and -40 C to +1.5 mV at ff and 27 C. A cascoded sink has no headroom at VTH_LO when hot (asymmetry up to 37 mV at ff and 105 C) and was taken back.
