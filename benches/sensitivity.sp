@@ -64,10 +64,14 @@ set work = $curplot
 let r_zero = @rsens[resistance]
 let vdd_point = @vdd[dc]
 
+* values leave the operating point's plot as words, since a plot-prefixed
+* vector read failed after an earlier plot was destroyed
 op
 set point = $curplot
+let probe_here = v(tprobe)
+set probe_word = "$&probe_here"
 setplot $work
-let temp_point = {$point}.v(tprobe)
+let temp_point = $probe_word
 destroy $point
 
 * place 1 is the point, place 2 the reference
@@ -76,10 +80,13 @@ foreach place 1 2
     option temp = 27
     alter vdd dc = 1.2
   end
+  alter rsens = $&r_zero
   op
   set point = $curplot
+  let sens_here = v(sens)
+  set sens_word = "$&sens_here"
   setplot $work
-  let v_sens = {$point}.v(sens)
+  let v_sens = $sens_word
   destroy $point
 
   foreach signal 500 -500

@@ -219,7 +219,7 @@ limit).
    * - B1
      - The conversion deck computed its count in the transient's plot, where the level vector did not exist, and went on after each error.
      - The count reads the level from the working plot, and the bench is a command that fails on any ngspice error (design note 15).
-     - convert at tt, commit 2d51cf5: count 94 and -85, gain error 1.29 %
+     - convert at tt, commit 2eba2ba: count 91 and -85, gain error 2.25 %
    * - B2
      - ``wrdata linearity_$signal.dat`` looked up a variable called signal.dat.
      - The decks write ``{$signal}`` (design note 14).
@@ -246,16 +246,16 @@ limit).
      - noise, CI run of 6d09e4a: 2.86 to 2.89 uVrms over the three corners
    * - F5
      - V_q+ and V_q- differed by 3.2 mV at tt.
-     - Both threshold stacks built alike in their own wells, bulk on source.
-     - window, commit 28c1f86: 0.49 to 1.05 mV at tt, up to 2.02 mV at ss_cold; open (threshold_centring)
+     - Both threshold stacks built alike in their own wells, bulk on source, with every feed cascoded from one gate (design notes 27, 35 and 36).
+     - window, commit 2eba2ba: -0.16 to 0 mV at tt, -1.32 to -0.09 mV at ss_cold, -0.01 to +0.11 mV at ff_hot; open (threshold_centring)
    * - F6
      - V_q rose x1.44 from -40 to 105 C, so the T^2 tail did not flatten G_m / V_q.
      - The DC gain-law bench measures G_m / V_q at nine points; the threshold stacks now give V_q independent of the process at 27 C.
-     - gain_law, commit 28c1f86: drift 1.15 % at tt, 2.95 % at ss and 6.83 % at ff against 1 %; open (sensitivity)
+     - gain_law, commit 2eba2ba: drift 1.17 % at tt, 3.01 % at ss and 6.82 % at ff against 1 %; open (sensitivity, design notes 24 and 28)
    * - F7
      - The gain sat near -5 % at tt.
-     - The rebuilt threshold block raised V_q at tt from 182 to 187.5 mV. The dump does not yet settle at ss_cold (C1).
-     - convert, commit 2d51cf5: 1.29 % at tt and 5.55 % at ss_cold; 20.70 % at ff_hot on commit 28c1f86 (pending)
+     - The rebuilt threshold block raised V_q at tt from 182 to 187.5 mV and made it nearly independent of the process at 27 C. C_int and C_r grew to 22.8 um squares, which centres the gain between ss_cold and ff_hot. The dump does not yet settle at ss_cold (C1).
+     - convert: 2.25 % at tt and 16.08 % at ff_hot on commit 2eba2ba, 6.80 % at ss_cold with the channel's own operating point of commit b4de0e7; met at the three corners
    * - F8
      - Switch drive at 1.08 V, ss and -40 C, overload recovery and the count boundary had no run.
      - The overload bench is in the configuration and runs without shunts. The count boundary has its measurement test (DR11). Switch drive is open.
