@@ -39,7 +39,11 @@ Each failure met while the channel was built is listed below with its cause and 
 30. The kick of the boosted gate must not be fired by sensing the gate. A kick fired from an inverter on the gate turned the precharge device off before the gate reached VDD, which then settled at 0.89 V at ss_cold. A separate timer fed like the dump timer fixes it.
 31. The event latch and the dump timer have a stable operating point at mid levels (at tt QU 0.62 V, DL 0.62 V, DQ 0.59 V), in which the block holds EV_UP high and the track switch open until the first comparator crossing, 0.7 us after INIT at tt and 1.8 us at ss_cold. Schmitt inputs on the timer nodes would remove that point. This is still open.
 32. The dump block bench first counted the integration between the freeze and the switch's gate edge as injected charge, about 6 fC with a slow gate ramp. Injection is measured against VINT on the ramp just before the freeze.
-33. A current comparison whose load is mirrored from the bias leaves 0.1 to 0.4 mV of offset, because the last stage's trip point follows a current ratio that shifts with the corner. The committed comparators take the gain stage's load from a replica of the gain device at the mirror diode's level, so the stage trips where its input equals the diode voltage. The offsets are 0.03 mV or less at tt, ss_cold and ff_hot (comparator bench, commit 2eba2ba), with 5.1 to 5.9 ns at 0.29 mV/ns against the 2 ns of the plan and up to 0.66 ns of delay difference between the two cells at ff_hot.
+33. A current comparison whose load is mirrored from the bias leaves 0.1 to 0.4 mV of offset, because the last stage's trip point follows a current ratio that shifts with the corner. The comparators of commit 2eba2ba took the gain stage's load from a replica of the gain device at the mirror diode's level, so the stage tripped where its input equalled the diode voltage. The offsets were 0.03 mV or less at tt, ss_cold and ff_hot (comparator bench, commit 2eba2ba), with 5.1 to 5.9 ns at 0.29 mV/ns against the 2 ns of the plan and up to 0.66 ns of delay difference between the two cells at ff_hot. They were taken back with the rest (note 40).
 34. The comparator bench read delay times ramp as offset on its slow ramp (2.9 uV/ns gives about 0.06 mV). The offset is taken from a DC sweep from the untripped side, over +-8 mV because gate leakage through the 100 MOhm input returns moves VINT by about 3 mV at ff_hot.
 35. The shared cascode gate of the threshold feeds was first biased by a sink on a node that was itself fed through a cascode on that gate, so the block had a zero-current state. The gain-law bench at tt, -40 C and 1.08 V fell into it and read G_m as 167 uS. The cascode gate has its own diode fed from IN_THR.
 36. The lower threshold stack's sink copies a stack device at a lower drain voltage, so DN sits 2.5 mV below VTH_LO at 27 C. A 5 % wider copy device centres it at tt and 27 C only, because the offset runs from -7.3 mV at ss and -40 C to +1.5 mV at ff and 27 C. A cascoded sink has no headroom at VTH_LO when hot (asymmetry up to 37 mV at ff and 105 C) and was taken back.
+37. The whole channel's operating point also filled with NaN, at ss_cold for one sign of the conversion and at tt for the linearity deck once the comparators and thresholds were rebuilt, because the first Newton step from zero overshoots just as a transient step across a regeneration does. Node sets from the trim fixture alone did not cure it. The conversion bench now solves the channel's operating point in its own deck, trying a fixed list of five inputs until one converges, and starts both conversions from all of its node voltages; the other whole-channel decks shunt each node with 10 GOhm. The conversion at ss_cold then read 6.80 % (commit b4de0e7).
+38. A sensitivity run read a node of an earlier operating point through a plot-prefixed name (``{$point}.v(sens)``), which failed after another plot had been destroyed, and it solved the reference point with the sensor resistor of the last run. The deck now carries each value out of the operating point's plot as a word and restores the sensor resistor first.
+39. The linearity bench runs at mid code without trim, so at ff_hot the offset of about -270 uV leaves the +0.25 mV run without a single event in 20 us and the bench gives no figure. At ss_cold it reads 7.86 %. The bench must null the offset before its runs, as the conversion bench does. This is still open.
+40. The CI run of commit df74922 failed. With the rebuilt threshold block (commit 28c1f86 on) the noise deck's operating point put the reset block's latch at its mid-level point (QU 0.62 V, dump held on, note 31) and the stability deck's operating point failed at tt; with the bias of commit 58217d0 alone both passed, but cmrr at ff_hot fell to 61.6 to 62.0 dB over 30 seeds (two to five seeds under 70 dB, with and without the node shunt), against 83.5 dB with the bias of commit 6d09e4a. The trim rows lost one ss_cold seed to a failed operating point. The circuits were taken back to the schematic of commit 6d09e4a, which last passed those rows, and the rebuilt bias, thresholds, comparators and capacitors wait for these faults to be mended: the latch's mid-level point, the threshold block's operating point in the small decks, and the trim legs' cascode-gate drive at ff and 105 C.

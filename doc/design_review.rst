@@ -203,7 +203,9 @@ The table lists the findings.
 The first landing was reviewed by running each bench once on a fresh clone and
 reading the netlists and the conversion deck's waveforms. It found three faults of
 the benches (B1 to B3) and nine of the circuit (F1 to F9). The table gives each
-fault, its fix and the run that shows it. A run named by a commit was made on the
+fault, its fix and the run that shows it. The fixes of F3, F5, F6 and F7 were taken
+back before release together with the rebuilt blocks (design note 40), so their
+runs show the rebuilt blocks, not the released schematic. A run named by a commit was made on the
 schematic of that commit with ``signoff sim`` at the corner given. "With chgtol"
 means with the sign-off options of commit 28c1f86 (chgtol 1e-16 C, 10 ns step
 limit).

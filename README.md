@@ -22,12 +22,12 @@ bobbridge-pdm is a single-channel readout IP for a piezo-resistive MEMS bridge o
 
 ## 1 Results
 
-The table below gives the state of every row of the specification. Each figure comes from the `signoff run` that CI runs, made on commit 777e936 in a clean clone, on the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`. The sign-off's verdict was SIGNOFF OPEN, with 9 of 19 rows met and every other row on the pending list. The spec group of that run took 1090 s on 8 cores.
+The table below gives the state of every row of the specification. Each figure comes from the `signoff run` that CI runs, made on commit c889ace in a clean clone, on the schematic (transistor level with estimated wire loads). That commit carries the circuits of commit 6d09e4a with the benches and sign-off options of this round. Rows that are not met are also listed, with their reasons, in `signoff/pending`. The sign-off's verdict was SIGNOFF OPEN, with 9 of 19 rows met and every other row on the pending list. The spec group of that run took 1747 s on 8 cores, and the whole CI job 29.3 minutes.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | function_typical (gain error at +-0.7 mV) | 5 % | 4.42 % | | | met |
-| function | 20 % | 4.42 % | no figure | 27.9 % | open |
+| function | 20 % | 4.42 % | 11.65 % | 27.87 % | open |
 | linearity | 0.5 % | no figure | no figure | no figure | open |
 | sensitivity | 3 % | no figure | no figure | no figure | open |
 | trim_span_up, 30 seeds | 2 % | met | 2.232 % worst | met | met |
@@ -36,14 +36,14 @@ The table below gives the state of every row of the specification. Each figure c
 | trim_step, 30 seeds | 0.05 % | met | 0.0416 % worst | met | met |
 | cmrr, 30 seeds | 70 dB | met | met | 83.5 dB worst | met |
 | noise (.noise estimate) | 4 uVrms | met | 2.89 worst | met | met |
-| noise_stretch | 2 uVrms | 2.87 | 2.89 | 2.86 | stretch, missed |
+| noise_stretch | 2 uVrms | | 2.89 | 2.86 to 2.89 over the corners | stretch, missed |
 | current | 240 uA | 225.7 uA | | | met |
 | stability (worst loop) | 60 deg | met | met | 74.1 deg worst | met |
-| startup | 20 us | 34.3 us | still moving | 17.1 us | open |
+| startup | 20 us | | still moving | | open, no row figure |
 | model, model_inl | 1 %, 0.05 % FS | | | | not built |
 | logic, logic_reset, flow rows | 0 | | | | not built |
 
-Where the table names one worst figure for a row, the other corners met the row with more margin. The conversion at ss_cold stops in its operating point, and linearity and sensitivity stop in their transients or operating points, as the pending list says. At tt the convert bench counts 97 and -90 events with a residual offset of 26.6 uV after the trim search chose code 37.
+Where the table names one worst figure for a row, the other corners met the row with more margin. At ss_cold the convert bench now reaches a figure, because it starts each conversion from the channel's own operating point. Linearity and sensitivity stop in their operating points, and startup still moves in its last 50 us at ss_cold, as the pending list says. At tt the convert bench counts 97 and -90 events after the trim search chose code 37, and at ss_cold 88 and -75 with code 36. Rebuilt bias, threshold and comparator blocks met function at all three corners and linearity at tt in single-bench runs, but made other rows fail in CI and were taken back (doc/design_notes.rst, note 40).
 
 ## 2 Use
 
