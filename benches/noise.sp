@@ -62,6 +62,14 @@ XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 t
 * opens above 0.2 Hz, so C_int integrates the OTA current across the band.
 LHOLD  xdut.vint xdut.x  1e12
 
+* The event latch and the dump timer have a mid-level DC solution as well as
+* the idle one (design note 31), so the switch gates are held by the bench in
+* their track levels, as the phase generator holds them between events.
+VTRK   xdut.xrst.trk   0  {vdd}
+VTRKB  xdut.xrst.trkb  0  0
+VDMP   xdut.xrst.dmp   0  0
+VDMPB  xdut.xrst.dmpb  0  {vdd}
+
 * ----------------------------------------------------------------------------
 * Operating point, transfer and noise
 * ----------------------------------------------------------------------------

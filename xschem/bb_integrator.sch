@@ -44,10 +44,10 @@ C {lab_pin.sym} 740 -270 0 1 {name=l19 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 740 -240 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {W/L ratio 4 to MPB keeps MPB near triode edge} 760 -200 0 0 0.15 0.15 {}
 T {integration capacitor, top plate on X} 0 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=CINT model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=CINT model=cap_cmim w=22.8u l=22.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -10 0 1 {name=l21 sig_type=std_logic lab=X}
 C {lab_pin.sym} 0 50 0 1 {name=l22 sig_type=std_logic lab=VINT}
-T {0.77 pF, equal to C_r} 40 60 0 0 0.15 0.15 {}
+T {0.78 pF, equal to C_r, sized to centre the gain between ss_cold and ff_hot} 40 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 240 20 0 0 {name=CPB model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 240 -10 0 1 {name=l23 sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 240 50 0 1 {name=l24 sig_type=std_logic lab=VSS}

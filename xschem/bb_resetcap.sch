@@ -16,7 +16,7 @@ C {iopin.sym} -400 -460 0 0 {name=p8 lab=EV_UP}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=EV_DN}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=IN_DLY}
 T {reset capacitor, top plate A} 0 -590 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=CR model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=CR model=cap_cmim w=22.8u l=22.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -530 0 1 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 0 -470 0 1 {name=l2 sig_type=std_logic lab=VSS}
 T {equal to CINT, bottom plate on VSS keeps VZERO quiet} 40 -460 0 0 0.15 0.15 {}
