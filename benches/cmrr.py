@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import TRIM_CODES, cmrr_db, read_table
-from bobbridge.report import emit
+from bobbridge.report import bench_folder, emit
 
 COLUMNS = ("code", "i_zero", "i_pos", "i_neg", "vd_pos", "vd_neg", "vd_zero",
            "common_v", "i_common", "vd_common", "i_scale")
@@ -69,12 +68,11 @@ def cmrr_figures(row):
 # ----------------------------------------------------------------------------
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("cmrr: SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = bench_folder("cmrr")
+    if folder is None:
         return 1
 
-    path = Path(folder) / "cmrr.dat"
+    path = folder / "cmrr.dat"
     try:
         table = read_table(path)
         lengths = {table[name].size for name in COLUMNS if name in table}

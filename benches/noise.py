@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import read_table, rms_from_density
-from bobbridge.report import emit
+from bobbridge.report import bench_folder, emit
 
 BAND_HZ        = (1.0, 1e3)
 BOLTZMANN      = 1.380649e-23
@@ -217,9 +217,8 @@ def noise_figures(density, transfer, entries, celsius):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("noise: SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = bench_folder("noise")
+    if folder is None:
         return 1
     try:
         celsius = float(os.environ.get("SIGNOFF_TEMP", ""))
@@ -228,7 +227,6 @@ def main():
         return 1
 
     try:
-        folder = Path(folder)
         density = read_table(folder / "noise_density.dat")
         transfer = read_table(folder / "noise_transfer.dat")
         entries = read_totals(folder / "noise_totals.txt")

@@ -3,7 +3,6 @@
 # overload.py    dumps under overload and recovery of the rate
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import crossing_times, mean_period_s, read_table
-from bobbridge.report import emit
+from bobbridge.report import bench_folder, emit
 
 EVENT_LEVEL    = 0.5      # event threshold, fraction of VDD
 LATE_WINDOW_S  = 1e-6     # end of the overload phase that must still see dumps
@@ -121,15 +120,13 @@ def recovery_figures(run, reference, timing):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("overload: SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = bench_folder("overload")
+    if folder is None:
         return 1
 
     # The overload figures are printed before the recovery is measured,
     # so that a run which never recovers still shows what the loop did.
     try:
-        folder = Path(folder)
         run = read_table(folder / "overload.dat")
         timing = read_table(folder / "overload_timing.dat")
         for name, value in overload_figures(run, timing).items():

@@ -3,7 +3,6 @@
 # stability.py    phase margins of the CTIA and bias loops
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import read_table
-from bobbridge.report import emit
+from bobbridge.report import bench_folder, emit
 
 CTIA_LOOPS = ("track", "dump", "init")
 BIAS_LOOPS = ("tail",)
@@ -226,13 +225,11 @@ def main():
         write_splits(ROOT / "benches" / "stability.sp", ROOT / "build" / "netlist")
         return 0
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("stability: SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = bench_folder("stability")
+    if folder is None:
         return 1
 
     try:
-        folder = Path(folder)
         texts = []
         for name in ("cells.spice", "run.sp"):
             try:

@@ -3,7 +3,6 @@
 # window.py    threshold asymmetry, zero level and headroom
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,40 +11,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bobbridge.measure import read_table
-from bobbridge.report import emit
+from bobbridge.measure import grid_point_name, grid_points, read_table
+from bobbridge.report import bench_folder, emit
 
-TEMPS_C    = (-40.0, 27.0, 105.0)
-SUPPLIES_V = (1.08, 1.2, 1.32)
-PROBE_C    = 0.01     # allowed gap between the asked and the simulated temperature
-COLUMNS    = ("temp_c", "supply_v", "probe_c", "vth_hi_v", "vzero_v", "vth_lo_v",
-              "x_v", "vint_v", "gate_top_v", "sink_low_v")
+COLUMNS = ("vth_hi_v", "vzero_v", "vth_lo_v", "x_v", "vint_v", "gate_top_v", "sink_low_v")
 
 
 # ----------------------------------------------------------------------------
-# Points
+# Window
 # ----------------------------------------------------------------------------
-
-def point_name(temp_c, supply_v):
-    """Suffix of a point's figures, such as m40_108 for -40 C and 1.08 V."""
-    temp = f"m{-temp_c:.0f}" if temp_c < 0 else f"{temp_c:.0f}"
-    return f"{temp}_{100 * supply_v:.0f}"
-
 
 def window(table):
     """Per-point V_q+, V_q-, their difference, V_zero - X and source headroom."""
-    missing = [name for name in COLUMNS if name not in table]
-    if missing:
-        raise ValueError(f"the table has no column(s) {missing}")
-    temps = np.asarray(table["temp_c"], dtype=float)
+    found = grid_points(table, COLUMNS)
     supplies = np.asarray(table["supply_v"], dtype=float)
-    if np.any(np.abs(table["probe_c"] - temps) > PROBE_C):
-        raise ValueError("the simulated temperature differs from the one asked for")
-
-    expected = {(t, v) for t in TEMPS_C for v in SUPPLIES_V}
-    found = [(round(t, 3), round(v, 3)) for t, v in zip(temps, supplies)]
-    if len(found) != len(expected) or set(found) != expected:
-        raise ValueError(f"the points {sorted(found)} are not the nine of the window")
 
     vq_pos = table["vth_hi_v"] - table["vzero_v"]
     vq_neg = table["vzero_v"] - table["vth_lo_v"]
@@ -82,20 +61,19 @@ def window(table):
 # ----------------------------------------------------------------------------
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("window: SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = bench_folder("window")
+    if folder is None:
         return 1
 
     try:
-        points, summary = window(read_table(Path(folder) / "window.dat"))
+        points, summary = window(read_table(folder / "window.dat"))
     except ValueError as problem:
         print(f"window: {problem}", file=sys.stderr)
         return 1
 
     for (temp_c, supply_v), figures in sorted(points.items()):
         for name, value in figures.items():
-            emit(f"{name}_{point_name(temp_c, supply_v)}", value)
+            emit(f"{name}_{grid_point_name(temp_c, supply_v)}", value)
     for name, value in summary.items():
         emit(name, value)
     return 0

@@ -316,3 +316,39 @@ def rms_from_density(freq_hz, density_v_per_rthz, f_low, f_high):
     band_hz = np.concatenate(([f_low], freq_hz[inside], [f_high]))
     band_psd = np.concatenate(([np.interp(f_low, freq_hz, psd)], psd[inside], [np.interp(f_high, freq_hz, psd)]))
     return math.sqrt(trapezoid(band_psd, band_hz))
+
+
+# ----------------------------------------------------------------------------
+# Supply and temperature grids
+# ----------------------------------------------------------------------------
+
+GRID_TEMPS_C    = (-40.0, 27.0, 105.0)
+GRID_SUPPLIES_V = (1.08, 1.2, 1.32)
+GRID_PROBE_C    = 0.01     # allowed gap between the asked and the simulated temperature
+
+
+def grid_point_name(temp_c, supply_v):
+    """Suffix of a grid point's figures, such as m40_108 for -40 C and 1.08 V."""
+    temp = f"m{-temp_c:.0f}" if temp_c < 0 else f"{temp_c:.0f}"
+    return f"{temp}_{100 * supply_v:.0f}"
+
+
+def grid_points(table, columns):
+    """The (temperature, supply) key of each row of a nine-point DC table.
+
+    The table must hold every column named, a probe_c column that agrees with
+    temp_c, and each of the nine points of the grid once.
+    """
+    missing = [name for name in ("temp_c", "supply_v", "probe_c", *columns) if name not in table]
+    if missing:
+        raise ValueError(f"the table has no column(s) {missing}")
+    temps = np.asarray(table["temp_c"], dtype=float)
+    supplies = np.asarray(table["supply_v"], dtype=float)
+    if np.any(np.abs(table["probe_c"] - temps) > GRID_PROBE_C):
+        raise ValueError("the simulated temperature differs from the one asked for")
+
+    expected = {(t, v) for t in GRID_TEMPS_C for v in GRID_SUPPLIES_V}
+    found = [(round(t, 3), round(v, 3)) for t, v in zip(temps, supplies)]
+    if len(found) != len(expected) or set(found) != expected:
+        raise ValueError(f"the points {sorted(found)} are not the nine of the grid")
+    return found

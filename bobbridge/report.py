@@ -4,8 +4,10 @@
 
 import math
 import numbers
+import os
 import re
 import sys
+from pathlib import Path
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -21,3 +23,12 @@ def emit(name, value, stream=sys.stdout):
         raise ValueError(f"figure {name} is not finite ({value})")
 
     print(f"{name} = {value:.6g}", file=stream, flush=True)
+
+
+def bench_folder(bench):
+    """The run folder that signoff names in SIGNOFF_DIR, or None after saying so."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return None
+    return Path(folder)

@@ -47,3 +47,5 @@ Each failure met while the channel was built is listed below with its cause and 
 38. A sensitivity run read a node of an earlier operating point through a plot-prefixed name (``{$point}.v(sens)``), which failed after another plot had been destroyed, and it solved the reference point with the sensor resistor of the last run. The deck now carries each value out of the operating point's plot as a word and restores the sensor resistor first.
 39. The linearity bench runs at mid code without trim, so at ff_hot the offset of about -270 uV leaves the +0.25 mV run without a single event in 20 us and the bench gives no figure. At ss_cold it reads 7.86 %. The bench must null the offset before its runs, as the conversion bench does. This is still open.
 40. The CI run of commit df74922 failed. With the rebuilt threshold block (commit 28c1f86 on) the noise deck's operating point put the reset block's latch at its mid-level point (QU 0.62 V, dump held on, note 31) and the stability deck's operating point failed at tt; with the bias of commit 58217d0 alone both passed, but cmrr at ff_hot fell to 61.6 to 62.0 dB over 30 seeds (two to five seeds under 70 dB, with and without the node shunt), against 83.5 dB with the bias of commit 6d09e4a. The trim rows lost one ss_cold seed to a failed operating point. The circuits were taken back to the schematic of commit 6d09e4a, which last passed those rows, and the rebuilt bias, thresholds, comparators and capacitors wait for these faults to be mended: the latch's mid-level point, the threshold block's operating point in the small decks, and the trim legs' cascode-gate drive at ff and 105 C.
+41. The noise and stability decks first kept the reset block's latch at its mid-level point with the rebuilt thresholds (note 40). Node sets on the latch nodes did not help. ngspice reported each one on a node that joins only the kit's MOS instances as a node set on a non-existent node and ignored it, and the down latch then settled at 0.62 V. The two decks now hold the track and dump switch gates in their track levels with sources, as the phase generator holds them between events, and the stability deck's dump copy holds them in their dump levels as before. Noise then read 2.87, 2.89 and 2.86 uVrms and the worst loop 83.7, 92.5 and 74.1 degrees at tt, ss_cold and ff_hot (commit 43377b8).
+42. INIT did not reach the reset block, so after power-up its event latch and dump timer could stay at their mid-level point, with EV_UP high and the track switch open, until the first comparator crossing (note 31). INIT now clears both latches through a third series PMOS and a parallel NMOS in each latch's reset gate, and the series pull-up devices of both latches are 1.5 um wide against 1 um before, for the set edge with three in series.

@@ -25,7 +25,7 @@ xtrim_r VDD VSS VBP VBPC REF VSS
 
 xota VDD VSS SENS REF X VZERO ITAIL IP_OTA IN_OTA bb_ota
 xint VDD VSS X VINT INIT_A IN_INT bb_integrator
-xrst VDD VSS X VINT VZERO CMP_UP CMP_DN EV_UP_A EV_DN_A IN_DLY bb_resetcap
+xrst VDD VSS X VINT VZERO CMP_UP CMP_DN EV_UP_A EV_DN_A IN_DLY INIT_A bb_resetcap
 
 * ----------------------------------------------------------------------------
 * Window comparator and thresholds

@@ -3,12 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bobbridge.measure import GRID_SUPPLIES_V, GRID_TEMPS_C, grid_point_name
 
 spec = importlib.util.spec_from_file_location("gain_law_post", ROOT / "benches" / "gain_law.py")
 gain_law = importlib.util.module_from_spec(spec)
@@ -24,9 +28,9 @@ def table(gm_scale=None, vq_pos_scale=None):
     """Nine points with G_m and V_q flat unless a point is scaled."""
     gm_scale = gm_scale or {}
     vq_pos_scale = vq_pos_scale or {}
-    rows = {name: [] for name in gain_law.COLUMNS}
-    for temp in gain_law.TEMPS_C:
-        for supply in gain_law.SUPPLIES_V:
+    rows = {name: [] for name in ("temp_c", "supply_v", "probe_c", *gain_law.COLUMNS)}
+    for temp in GRID_TEMPS_C:
+        for supply in GRID_SUPPLIES_V:
             gm = GM_S * gm_scale.get((temp, supply), 1.0)
             vq_pos = VQ_V * vq_pos_scale.get((temp, supply), 1.0)
             # a positive input draws current out of X
@@ -93,8 +97,8 @@ def test_missing_point_or_column_fails():
 
 
 def test_point_names():
-    assert gain_law.point_name(-40.0, 1.08) == "m40_108"
-    assert gain_law.point_name(105.0, 1.32) == "105_132"
+    assert grid_point_name(-40.0, 1.08) == "m40_108"
+    assert grid_point_name(105.0, 1.32) == "105_132"
 
 
 def test_missing_file_fails(monkeypatch, tmp_path):

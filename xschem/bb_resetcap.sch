@@ -15,6 +15,7 @@ C {iopin.sym} -400 -480 0 0 {name=p7 lab=CMP_DN}
 C {iopin.sym} -400 -460 0 0 {name=p8 lab=EV_UP}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=EV_DN}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=IN_DLY}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=INIT}
 T {reset capacitor, top plate A} 0 -590 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=CR model=cap_cmim w=22.8u l=22.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -530 0 1 {name=l1 sig_type=std_logic lab=A}
@@ -86,12 +87,12 @@ C {lab_pin.sym} 1700 -10 0 1 {name=l47 sig_type=std_logic lab=QBU}
 C {lab_pin.sym} 1660 20 0 0 {name=l48 sig_type=std_logic lab=QU}
 C {lab_pin.sym} 1700 50 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 20 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=RUPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=RUPA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l51 sig_type=std_logic lab=RU_m}
 C {lab_pin.sym} -20 220 0 0 {name=l52 sig_type=std_logic lab=DQ}
-C {lab_pin.sym} 20 190 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 190 0 1 {name=l53 sig_type=std_logic lab=RI_m}
 C {lab_pin.sym} 20 220 0 1 {name=l54 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 220 0 0 {name=RUPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 220 0 0 {name=RUPB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 250 0 1 {name=l55 sig_type=std_logic lab=QU}
 C {lab_pin.sym} 220 220 0 0 {name=l56 sig_type=std_logic lab=QBU}
 C {lab_pin.sym} 260 190 0 1 {name=l57 sig_type=std_logic lab=RU_m}
@@ -146,12 +147,12 @@ C {lab_pin.sym} 740 390 0 1 {name=l95 sig_type=std_logic lab=QBD}
 C {lab_pin.sym} 700 420 0 0 {name=l96 sig_type=std_logic lab=QD}
 C {lab_pin.sym} 740 450 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 420 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 420 0 0 {name=RDPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 420 0 0 {name=RDPA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 450 0 1 {name=l99 sig_type=std_logic lab=RD_m}
 C {lab_pin.sym} 940 420 0 0 {name=l100 sig_type=std_logic lab=DQ}
-C {lab_pin.sym} 980 390 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 390 0 1 {name=l101 sig_type=std_logic lab=DI_m}
 C {lab_pin.sym} 980 420 0 1 {name=l102 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 420 0 0 {name=RDPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 420 0 0 {name=RDPB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l103 sig_type=std_logic lab=QD}
 C {lab_pin.sym} 1180 420 0 0 {name=l104 sig_type=std_logic lab=QBD}
 C {lab_pin.sym} 1220 390 0 1 {name=l105 sig_type=std_logic lab=RD_m}
@@ -433,3 +434,29 @@ C {lab_pin.sym} 0 2430 0 1 {name=l316 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 240 2400 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 240 2370 0 1 {name=l317 sig_type=std_logic lab=A}
 C {lab_pin.sym} 240 2430 0 1 {name=l318 sig_type=std_logic lab=VSS}
+T {clear by INIT} 0 2510 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2620 0 0 {name=RUPI l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2650 0 1 {name=l401 sig_type=std_logic lab=RI_m}
+C {lab_pin.sym} -20 2620 0 0 {name=l402 sig_type=std_logic lab=INIT}
+C {lab_pin.sym} 20 2590 0 1 {name=l403 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2620 0 1 {name=l404 sig_type=std_logic lab=VDD}
+T {third series device, all three 1.5 um keep the set edge} 40 2680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2620 0 0 {name=RUNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 2590 0 1 {name=l405 sig_type=std_logic lab=QU}
+C {lab_pin.sym} 220 2620 0 0 {name=l406 sig_type=std_logic lab=INIT}
+C {lab_pin.sym} 260 2650 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 2620 0 1 {name=l408 sig_type=std_logic lab=VSS}
+T {as the reset device} 280 2680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2620 0 0 {name=RDPI l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 2650 0 1 {name=l409 sig_type=std_logic lab=DI_m}
+C {lab_pin.sym} 460 2620 0 0 {name=l410 sig_type=std_logic lab=INIT}
+C {lab_pin.sym} 500 2590 0 1 {name=l411 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 2620 0 1 {name=l412 sig_type=std_logic lab=VDD}
+T {as RUPI} 520 2680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2620 0 0 {name=RDNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2590 0 1 {name=l413 sig_type=std_logic lab=QD}
+C {lab_pin.sym} 700 2620 0 0 {name=l414 sig_type=std_logic lab=INIT}
+C {lab_pin.sym} 740 2650 0 1 {name=l415 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 2620 0 1 {name=l416 sig_type=std_logic lab=VSS}
+T {as the reset device} 760 2680 0 0 0.15 0.15 {}
+T {INIT clears both latches, because the latches and the dump timer also hold a mid-level state} 0 2730 0 0 0.15 0.15 {}
