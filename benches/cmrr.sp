@@ -82,6 +82,10 @@ XTHR   vdd 0 vzero vth_hi vth_lo in_thr bb_threshold
 * operating points are solved well below the sign-off's reltol.
 option noopiter
 option reltol=1e-6
+* When gmin and source stepping both fail, ngspice falls back on a transient
+* operating point that ends at 10 us by default, while VBP settles with about
+* 2.4 us at ff_hot and still sits 11 mV off there. 200 us lets it settle.
+optran 0 1 1 100n 200u 0
 set wr_singlescale
 set wr_vecnames
 set curplot = new

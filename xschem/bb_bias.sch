@@ -23,51 +23,44 @@ C {opin.sym} -900 -380 0 0 {name=p13 lab=IP_THR sim_pinnumber=13}
 C {opin.sym} -900 -340 0 0 {name=p14 lab=IN_THR sim_pinnumber=14}
 C {opin.sym} -900 -300 0 0 {name=p15 lab=IN_DLY sim_pinnumber=15}
 T {FLAT REFERENCE} 0 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RREF w=2u l=102.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RREF w=2u l=109.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -770 0 1 {name=l124 sig_type=std_logic lab=sref}
-T {16 uA at the drop of the trim legs' degeneration} 40 -820 0 0 0.2 0.2 {}
+T {15 uA at the drop of the trim legs' degeneration} 40 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MREF l=6u w=135u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=sref}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {270 DAC units at the main source density, 10 uA} 60 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=MREFC l=0.5u w=270u ng=270 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -380 0 1 {name=l5 sig_type=std_logic lab=nref}
-C {lab_pin.sym} -20 -350 0 0 {name=l6 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 20 -320 0 1 {name=l7 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 20 -350 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {cascode, 270 units} 60 -370 0 0 0.2 0.2 {}
+T {plain diode, so the reference never waits on VBPC} 60 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RVBP w=5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -180 0 1 {name=l9 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 0 -120 0 1 {name=l10 sig_type=std_logic lab=VBP}
 T {about 100 Ohm, carries the DAC gate leakage} 40 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MCB l=6u w=2.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -530 0 1 {name=l11 sig_type=std_logic lab=sref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MCB l=6u w=10.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -530 0 1 {name=l11 sig_type=std_logic lab=scb}
 C {lab_pin.sym} 380 -500 0 0 {name=l12 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 420 -470 0 1 {name=l13 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 420 -500 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {1 uA at 5x unit density sets VBPC} 460 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=NCB l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 uA at 5x unit density sets VBPC} 460 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -800 0 0 {name=RCB w=0.5u l=102.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -830 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 -770 0 1 {name=l128 sig_type=std_logic lab=scb}
+T {same drop as RREF at 4 uA, keeps 15 uA in RREF} 440 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=NCB l=10u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l15 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 380 -300 0 0 {name=l16 sig_type=std_logic lab=VN}
 C {lab_pin.sym} 420 -270 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -300 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {1 uA} 460 -320 0 0 0.2 0.2 {}
+T {4 uA slews the cascode gates of both legs} 460 -320 0 0 0.2 0.2 {}
 T {FLAT OUTPUTS} 800 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MVN l=6u w=67.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 1 {name=l19 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 780 -500 0 0 {name=l20 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 820 -470 0 1 {name=l21 sig_type=std_logic lab=nvn}
+C {lab_pin.sym} 820 -470 0 1 {name=l21 sig_type=std_logic lab=VN}
 C {lab_pin.sym} 820 -500 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {5 uA} 860 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MVNC l=0.5u w=135u ng=135 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -380 0 1 {name=l23 sig_type=std_logic lab=nvn}
-C {lab_pin.sym} 780 -350 0 0 {name=l24 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 820 -320 0 1 {name=l25 sig_type=std_logic lab=VN}
-C {lab_pin.sym} 820 -350 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {cascode} 860 -370 0 0 0.2 0.2 {}
+T {5 uA, uncascoded so VN never waits on VBPC} 860 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=NVN l=10u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l27 sig_type=std_logic lab=VN}
 C {lab_pin.sym} 780 -200 0 0 {name=l28 sig_type=std_logic lab=VN}
