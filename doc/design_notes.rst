@@ -49,4 +49,4 @@ Each failure met while the channel was built is listed below with its cause and 
 40. The CI run of commit df74922 failed. With the rebuilt threshold block (commit 28c1f86 on) the noise deck's operating point put the reset block's latch at its mid-level point (QU 0.62 V, dump held on, note 31) and the stability deck's operating point failed at tt; with the bias of commit 58217d0 alone both passed, but cmrr at ff_hot fell to 61.6 to 62.0 dB over 30 seeds (two to five seeds under 70 dB, with and without the node shunt), against 83.5 dB with the bias of commit 6d09e4a. The trim rows lost one ss_cold seed to a failed operating point. The circuits were taken back to the schematic of commit 6d09e4a, which last passed those rows, and the rebuilt bias, thresholds, comparators and capacitors wait for these faults to be mended: the latch's mid-level point, the threshold block's operating point in the small decks, and the trim legs' cascode-gate drive at ff and 105 C.
 41. The noise and stability decks first kept the reset block's latch at its mid-level point with the rebuilt thresholds (note 40). Node sets on the latch nodes did not help. ngspice reported each one on a node that joins only the kit's MOS instances as a node set on a non-existent node and ignored it, and the down latch then settled at 0.62 V. The two decks now hold the track and dump switch gates in their track levels with sources, as the phase generator holds them between events, and the stability deck's dump copy holds them in their dump levels as before. Noise then read 2.87, 2.89 and 2.86 uVrms and the worst loop 83.7, 92.5 and 74.1 degrees at tt, ss_cold and ff_hot (commit 43377b8).
 42. INIT did not reach the reset block, so after power-up its event latch and dump timer could stay at their mid-level point, with EV_UP high and the track switch open, until the first comparator crossing (note 31). INIT now clears both latches through a third series PMOS and a parallel NMOS in each latch's reset gate, and the series pull-up devices of both latches are 1.5 um wide against 1 um before, for the set edge with three in series.
-43. With the bias of commit 58217d0 back, start-up reads 8.18, 12.66 and 9.75 us at tt, ss_cold and ff_hot, but cmrr at ff_hot read 60.4 dB worst, six of 30 seeds under 70 dB. The bias does not move with the common mode; the bridge moves the input by -0.73 to +0.88 uV over the 50 mV in every seed. In each failing seed an operating point failed Newton, gmin and source stepping, and ngspice took the end of its default 10 us transient operating point instead, while VBP still settled with about 2.4 us (10 uA into the legs' gates through about 31 kOhm) and sat 11.5 mV off. Seed 4 read 87 dB from a DC sweep of the bridge return, and the six seeds read 84.9 to 88.1 dB with a 200 us transient operating point. The cmrr deck now runs its transient operating point for 200 us. The bias of commit 6d09e4a starts more slowly still, so a fallback in one of the two operating points that set the figure would have given it a false point too. Its CI run read 83.5 dB worst; which of its operating points fell back was not looked at.
+43. With the bias of commit 58217d0 back, start-up reads 8.18, 12.66 and 9.75 us at tt, ss_cold and ff_hot, but cmrr at ff_hot read 60.4 dB worst, six of 30 seeds under 70 dB. The bias does not move with the common mode; the bridge moves the input by -0.73 to +0.88 uV over the 50 mV in every seed. In each failing seed an operating point failed Newton, gmin and source stepping, and ngspice took the end of its default 10 us transient operating point instead, while VBP still settled with about 2.4 us (10 uA into the legs' gates through about 31 kOhm) and sat 11.5 mV off. Seed 4 read 87 dB from a DC sweep of the bridge return, and the six seeds read 84.9 to 88.1 dB with a 200 us transient operating point. The cmrr deck now runs its transient operating point for 200 us, and cmrr at ff_hot reads 83.65 dB worst over 30 seeds (commit 19ed00b). The bias of commit 6d09e4a starts more slowly still, so a fallback in one of the two operating points that set the figure would have given it a false point too. Its CI run read 83.5 dB worst; which of its operating points fell back was not looked at.
