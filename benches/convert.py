@@ -15,11 +15,12 @@ sys.path.insert(0, str(ROOT))
 from bobbridge.measure import crossing_times, gain_error_pct, read_table
 from bobbridge.report import emit
 
-SIGNAL_UV   = 700.0
-WINDOW_MS   = 1024 / 16.384e6 * 1e3
-RUN_END_S   = 68e-6
-TRIM_DECK   = ROOT / "benches" / "convert_trim.sp"
+SIGNAL_UV    = 700.0
+WINDOW_MS    = 1024 / 16.384e6 * 1e3
+RUN_END_S    = 68e-6
+TRIM_DECK    = ROOT / "benches" / "convert_trim.sp"
 CONVERT_DECK = ROOT / "benches" / "convert.sp"
+CHANNEL      = [ROOT / "spice" / "bb_channel.spice"]
 
 # inputs tried in turn for the channel's own operating point; each conversion
 # deck then starts from the first that converges
@@ -95,18 +96,18 @@ def channel_nodeset_lines(path):
     return [f".nodeset v({name})={value!r}" for name, value in pairs]
 
 
-def channel_operating_point(header, netlist, params, channel, seeds, folder):
+def channel_operating_point(template, header, netlist, params, channel, seeds, folder):
     """Node sets from the first input of OP_SIGNALS_V whose operating point converges."""
-    body = CONVERT_DECK.read_text().split(".control")[0]
-    template = folder / "convert_op_template.sp"
-    template.write_text(body + OP_CONTROL)
+    body = Path(template).read_text().split(".control")[0]
+    op_template = folder / f"{Path(template).stem}_op_template.sp"
+    op_template.write_text(body + OP_CONTROL)
     problems = []
     for index, signal_v in enumerate(OP_SIGNALS_V):
-        name = f"convert_op_{index}"
+        name = f"{Path(template).stem}_op_{index}"
         nodes = folder / "channel_op.nodes"
         nodes.unlink(missing_ok=True)
         try:
-            run_ngspice(compose_deck(template, header, netlist, dict(params, signal_v=signal_v),
+            run_ngspice(compose_deck(op_template, header, netlist, dict(params, signal_v=signal_v),
                                      channel, seeds), name, folder)
         except RuntimeError as problem:
             problems.append(f"{signal_v * 1e6:+.0f} uV: {problem}")
@@ -115,26 +116,60 @@ def channel_operating_point(header, netlist, params, channel, seeds, folder):
     raise RuntimeError("no operating point of the channel converged: " + "; ".join(problems))
 
 
+def null_offset(template, header, netlist, folder):
+    """Trim search, then the channel's node sets at the nearest-null code."""
+    run_ngspice(compose_deck(TRIM_DECK, header, netlist, {}), "convert_trim", folder)
+    trim = read_table(folder / "convert_trim.dat")
+
+    # Newton from zero can overshoot into NaN in the kit's MOS model at
+    # ss_cold, and every fallback then starts from it, so the operating point
+    # starts from the fixture's solution
+    seeds = nodeset_lines(folder / "convert_nodes.txt")
+    base = {"trim_code": int(trim["trim_code"][0]), "r_zero": float(trim["r_sens_ohm"][0]),
+            "v_sens": float(trim["v_sens"][0])}
+    seeds = channel_operating_point(template, header, netlist, base, CHANNEL, seeds, folder)
+    return trim, base, seeds
+
+
+def signed_runs(template, header, netlist, base, seeds, folder, signals_v, limit=None):
+    """One transient per named input, side by side, each in its own folder."""
+    jobs = []
+    for name, signal_v in signals_v.items():
+        run_folder = folder / name
+        run_folder.mkdir(exist_ok=True)
+        jobs.append((compose_deck(template, header, netlist, dict(base, signal_v=signal_v),
+                                  CHANNEL, seeds), Path(template).stem, run_folder))
+    run_ngspice_together(jobs, limit)
+
+
 def run_ngspice(deck_text, name, folder):
     """Run one deck in batch mode, failing on any error in its log."""
     run_ngspice_together([(deck_text, name, folder)])
 
 
-def run_ngspice_together(jobs):
-    """Run decks side by side, one ngspice each, failing on any error in a log."""
+def run_ngspice_together(jobs, limit=None):
+    """Run decks side by side, at most limit at once, failing on any error in a log."""
+    limit = len(jobs) if limit is None else limit
+    waiting = list(jobs)
     running = []
-    for deck_text, name, folder in jobs:
-        (folder / f"{name}.sp").write_text(deck_text)
-        log = folder / f"{name}.log"
-        stream = log.open("w")
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT)
-        running.append((process, stream, name, log))
+    finished = []
+    while waiting or running:
+        while waiting and len(running) < limit:
+            deck_text, name, folder = waiting.pop(0)
+            (folder / f"{name}.sp").write_text(deck_text)
+            log = folder / f"{name}.log"
+            stream = log.open("w")
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                       stderr=subprocess.STDOUT)
+            running.append((process, stream, name, log))
+        process, stream, name, log = running.pop(0)
+        process.wait()
+        stream.close()
+        finished.append((process, name, log))
 
     problems = []
-    for process, stream, name, log in running:
-        status = process.wait()
-        stream.close()
+    for process, name, log in finished:
+        status = process.returncode
         problem = FAILURE.search(log.read_text())
         if status != 0 or problem:
             where = problem.group(0).strip() if problem else f"exit status {status}"
@@ -201,27 +236,9 @@ def main():
         return 1
 
     try:
-        run_ngspice(compose_deck(TRIM_DECK, header, netlist, {}), "convert_trim", folder)
-        trim = read_table(folder / "convert_trim.dat")
-
-        # Newton from zero can overshoot into NaN in the kit's MOS model at
-        # ss_cold, and every fallback then starts from it, so the operating point
-        # starts from the fixture's solution
-        seeds = nodeset_lines(folder / "convert_nodes.txt")
-        channel = [ROOT / "spice" / "bb_channel.spice"]
-        base = {"trim_code": int(trim["trim_code"][0]), "r_zero": float(trim["r_sens_ohm"][0]),
-                "v_sens": float(trim["v_sens"][0])}
-        seeds = channel_operating_point(header, netlist, base, channel, seeds, folder)
-
-        # the two signs run side by side, each in its own folder
-        jobs = []
-        for sign, signal_sign in (("pos", 1), ("neg", -1)):
-            params = dict(base, signal_v=signal_sign * SIGNAL_UV * 1e-6)
-            run_folder = folder / sign
-            run_folder.mkdir(exist_ok=True)
-            jobs.append((compose_deck(CONVERT_DECK, header, netlist, params, channel, seeds),
-                         "convert", run_folder))
-        run_ngspice_together(jobs)
+        trim, base, seeds = null_offset(CONVERT_DECK, header, netlist, folder)
+        signed_runs(CONVERT_DECK, header, netlist, base, seeds, folder,
+                    {"pos": SIGNAL_UV * 1e-6, "neg": -SIGNAL_UV * 1e-6})
         results = {sign: read_table(folder / sign / "convert.dat") for sign in ("pos", "neg")}
 
         figures = conversion_figures(trim, results["pos"], results["neg"],

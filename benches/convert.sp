@@ -10,6 +10,13 @@ bobbridge whole-channel conversion at +0.7 and -0.7 mV
 * from each node let it converge, and leak 53 pA at X, 0.17 uV of input offset.
 .option rshunt = 1e10
 
+* Steps are judged against 1e-15 C and a trtol of 3, in place of the sign-off's
+* 1e-16 C and the trtol of 1 that the XSPICE devices set, because those spent
+* about 1,500 steps on each event and took 24 minutes a sign.  1e-14 C stops
+* with a time step too small (the NaN of a regeneration inside one step), and a
+* trtol of 7 fires a second event about 100 ns after a real one.
+.option chgtol = 1e-15
+
 * ----------------------------------------------------------------------------
 * Supply, reference currents and bridge
 * ----------------------------------------------------------------------------
@@ -104,6 +111,7 @@ VTSEL0 tsel0   0       0
 set wr_singlescale
 set wr_vecnames
 let high = @vdd[dc]
+set xtrtol = 3
 save ev_up ev_dn done ovf q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 tran 10n 68u 0 10n
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# linearity.py    event-rate linearity from three runs
+# linearity.py    event-rate linearity of the trimmed channel
 # ----------------------------------------------------------------------------
 
 import os
@@ -9,43 +9,71 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from bobbridge.measure import event_rate_hz, linearity_error_pct, read_table
 from bobbridge.report import emit
+from convert import null_offset, signed_runs
 
-LEVEL_V = 0.6
+LINEARITY_DECK = ROOT / "benches" / "linearity.sp"
+RUN_END_S      = 20.2e-6
+SIGNALS_UV     = {"pos": 1000, "neg": -1000, "quarter": 250}
 
 
-def rate(folder, signal_uv):
-    """Event rate of the run at signal_uv, up events for a positive signal."""
-    table = read_table(Path(folder) / f"linearity_{signal_uv}.dat")
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def rate(table, signal_uv, vdd_v):
+    """Event rate of one run, up events for a positive signal."""
     column = "v(ev_up)" if signal_uv > 0 else "v(ev_dn)"
-    other = "v(ev_dn)" if signal_uv > 0 else "v(ev_up)"
-    for name in ("time", column, other):
+    for name in ("time", "v(ev_up)", "v(ev_dn)"):
         if name not in table:
             raise ValueError(f"the run at {signal_uv} uV has no column {name}")
-    return event_rate_hz(table["time"], table[column], LEVEL_V, skip=1, min_intervals=3)
+    if table["time"][-1] < RUN_END_S * (1 - 1e-6):
+        raise ValueError(f"the run at {signal_uv} uV ended at {table['time'][-1]} s")
+    return event_rate_hz(table["time"], table[column], vdd_v / 2, skip=1, min_intervals=3)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("linearity: SIGNOFF_DIR is not set", file=sys.stderr)
+def linearity_figures(tables, vdd_v):
+    """Linearity error and the three rates from the runs named in SIGNALS_UV."""
+    rates = {name: rate(tables[name], signal_uv, vdd_v) for name, signal_uv in SIGNALS_UV.items()}
+    return {
+        "error_pct": linearity_error_pct(rates["pos"], rates["neg"], rates["quarter"]),
+        "rate_pos_mhz": rates["pos"] / 1e6,
+        "rate_neg_mhz": rates["neg"] / 1e6,
+        "rate_quarter_mhz": rates["quarter"] / 1e6,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main(limit=None):
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd_v = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as problem:
+        print(f"linearity: sign-off environment incomplete ({problem})", file=sys.stderr)
         return 1
 
     try:
-        rate_pos = rate(folder, 1000)
-        rate_neg = rate(folder, -1000)
-        rate_quarter = rate(folder, 250)
-        error = linearity_error_pct(rate_pos, rate_neg, rate_quarter)
-    except ValueError as problem:
+        trim, base, seeds = null_offset(LINEARITY_DECK, header, netlist, folder)
+        signals_v = {name: signal_uv * 1e-6 for name, signal_uv in SIGNALS_UV.items()}
+        signed_runs(LINEARITY_DECK, header, netlist, base, seeds, folder, signals_v, limit)
+        tables = {name: read_table(folder / name / "linearity.dat") for name in SIGNALS_UV}
+        figures = linearity_figures(tables, vdd_v)
+    except (KeyError, ValueError, RuntimeError, OSError) as problem:
         print(f"linearity: {problem}", file=sys.stderr)
         return 1
 
-    emit("error_pct", error)
-    emit("rate_pos_mhz", rate_pos / 1e6)
-    emit("rate_neg_mhz", rate_neg / 1e6)
-    emit("rate_quarter_mhz", rate_quarter / 1e6)
+    figures["offset_uv"] = trim["offset_uv"][0]
+    figures["trim_code"] = trim["trim_code"][0]
+    for name, value in figures.items():
+        emit(name, value)
     return 0
 
 

@@ -1,18 +1,20 @@
 bobbridge event-rate linearity of the whole channel
 * ----------------------------------------------------------------------------
-* linearity.sp    event-rate linearity at +1, -1 and +0.25 mV
+* linearity.sp    event rate of the trimmed channel at one input
 * ----------------------------------------------------------------------------
-
-.include spice/bb_channel.spice
 
 * Newton from zero can overshoot into NaN in the kit's MOS model, and every
 * fallback of the operating point then starts from it. 10 GOhm from each node
 * lets it converge, and leaks about 50 pA at X, 0.17 uV of input offset.
 .option rshunt = 1e10
 
+* Steps are judged against 1e-15 C and a trtol of 3, as in the conversion
+* deck.  1e-14 C stops with a time step too small, and a trtol of 7 fires a
+* second event about 100 ns after a real one.
+.option chgtol = 1e-15 trtol = 3
 
 * ----------------------------------------------------------------------------
-* Supply, reference currents and matched bridge at mid code
+* Supply, reference currents and bridge
 * ----------------------------------------------------------------------------
 
 VDD    vdd     0       {vdd}
@@ -24,25 +26,40 @@ BPTAT  iptat   0       i = 10u*(temper+273.15)/300.15
 RPTAT  iptat   0       10meg
 CPTAT  iptat   0       1p
 
-RSENS  sens    0       5k
+* the sensor carries the mismatch and the signal
+RSENS  sens    0       {r_zero * (1 + signal_v / v_sens)}
 RREF   ref     0       5k
 
-RS6    vdd     ts6     1k
-RS5    0       ts5     1k
-RS4    0       ts4     1k
-RS3    0       ts3     1k
-RS2    0       ts2     1k
-RS1    0       ts1     1k
-RS0    0       ts0     1k
-RR6    vdd     tr6     1k
-RR5    0       tr5     1k
-RR4    0       tr4     1k
-RR3    0       tr3     1k
-RR2    0       tr2     1k
-RR1    0       tr1     1k
-RR0    0       tr0     1k
+* ----------------------------------------------------------------------------
+* Trim codes through 1 kOhm
+* ----------------------------------------------------------------------------
 
-* INIT for the first 200 ns of each run
+VS0    cs0     0       {vdd * (floor(trim_code / 1)  - 2 * floor(trim_code / 2))}
+VS1    cs1     0       {vdd * (floor(trim_code / 2)  - 2 * floor(trim_code / 4))}
+VS2    cs2     0       {vdd * (floor(trim_code / 4)  - 2 * floor(trim_code / 8))}
+VS3    cs3     0       {vdd * (floor(trim_code / 8)  - 2 * floor(trim_code / 16))}
+VS4    cs4     0       {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+VS5    cs5     0       {vdd * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}
+VS6    cs6     0       {vdd * (floor(trim_code / 64) - 2 * floor(trim_code / 128))}
+RS0    cs0     ts0     1k
+RS1    cs1     ts1     1k
+RS2    cs2     ts2     1k
+RS3    cs3     ts3     1k
+RS4    cs4     ts4     1k
+RS5    cs5     ts5     1k
+RS6    cs6     ts6     1k
+RR0    0       tr0     1k
+RR1    0       tr1     1k
+RR2    0       tr2     1k
+RR3    0       tr3     1k
+RR4    0       tr4     1k
+RR5    0       tr5     1k
+RR6    vdd     tr6     1k
+
+* ----------------------------------------------------------------------------
+* Channel under test, INIT for the first 200 ns
+* ----------------------------------------------------------------------------
+
 VINIT  inits   0       pwl(0 {vdd} 200n {vdd} 201n 0)
 RINIT  inits   init    1k
 
@@ -50,41 +67,22 @@ XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 t
 +    init ev_up ev_dn bb_channel
 
 * ----------------------------------------------------------------------------
-* Three 20 us runs
+* One 20 us run
 * ----------------------------------------------------------------------------
 
 .control
 set wr_singlescale
 set wr_vecnames
-set curplot = new
-set work = $curplot
+save ev_up ev_dn
+tran 10n 20.2u 0 10n
 
-op
-set point = $curplot
-setplot $work
-let v_sens = {$point}.v(sens)
-destroy $point
-let r_zero = @rsens[resistance]
-
-* signal in uV, written as the run's number
-foreach signal 1000 -1000 250
-  let r_run = r_zero * (1 + $signal * 1u / v_sens)
-  alter rsens = $&r_run
-  save ev_up ev_dn
-  * With chgtol at 1e-16 C the steps shorten at each event by themselves, and a
-  * 10 ns limit gives the 1 mV event period within 0.005 % of a 1 ns run at 1e-18 C.
-  tran 10n 20.2u 0 10n
-  set point = $curplot
-  let n_last = length(time) - 1
-  let t_last = time[n_last]
-  if t_last < 20.19u
-    echo "error: the run at $signal uV ended at" $&t_last
-    quit 1
-  end
-  wrdata linearity_{$signal}.dat v(ev_up) v(ev_dn)
-  setplot $work
-  destroy $point
+let n_last = length(time) - 1
+let t_last = time[n_last]
+if t_last < 20.19u
+  echo "error: the run ended at" $&t_last
+  quit 1
 end
+wrdata linearity.dat v(ev_up) v(ev_dn)
 .endc
 
 .end

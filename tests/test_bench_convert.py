@@ -131,3 +131,17 @@ def test_ngspice_error_in_log_fails(tmp_path):
     deck = "failing deck\nV1 a 0 1\n.control\necho \"error: forced\"\nquit 1\n.endc\n.end\n"
     with pytest.raises(RuntimeError):
         convert.run_ngspice(deck, "failing", tmp_path)
+
+
+def test_runs_in_turn_report_each_failure(tmp_path):
+    good = "passing deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    bad = "failing deck\nV1 a 0 1\n.control\necho \"error: forced\"\nquit 1\n.endc\n.end\n"
+    folders = [tmp_path / name for name in ("one", "two", "three")]
+    for folder in folders:
+        folder.mkdir()
+    jobs = [(good, "run", folders[0]), (bad, "run", folders[1]), (good, "run", folders[2])]
+    with pytest.raises(RuntimeError) as problem:
+        convert.run_ngspice_together(jobs, limit=1)
+    assert str(folders[1] / "run.log") in str(problem.value)
+    assert str(folders[0] / "run.log") not in str(problem.value)
+    assert all((folder / "run.log").exists() for folder in folders)
