@@ -204,8 +204,9 @@ The first landing was reviewed by running each bench once on a fresh clone and
 reading the netlists and the conversion deck's waveforms. It found three faults of
 the benches (B1 to B3) and nine of the circuit (F1 to F9). The table gives each
 fault, its fix and the run that shows it. The fixes of F3, F5, F6 and F7 were taken
-back before release together with the rebuilt blocks (design note 40), so their
-runs show the rebuilt blocks, not the released schematic. A run named by a commit was made on the
+back once together with the rebuilt blocks (design note 40) and are carried again
+from commit 43377b8 on, with the reset block's latches cleared by INIT and the noise
+and stability decks holding the switch gates (design notes 41 to 43). A run named by a commit was made on the
 schematic of that commit with ``signoff sim`` at the corner given. "With chgtol"
 means with the sign-off options of commit 28c1f86 (chgtol 1e-16 C, 10 ns step
 limit).
@@ -241,7 +242,7 @@ limit).
    * - F3
      - Start-up took 43.8 us at tt and had not settled at ss_cold.
      - A plain reference diode, VN without cascode, and a 4 uA feed of the cascode gates (design notes 18 and 23).
-     - startup, commit 58217d0: 9.28, 14.70 and 9.42 us at tt, ss_cold and ff_hot
+     - startup, commit 58217d0: 9.28, 14.70 and 9.42 us at tt, ss_cold and ff_hot; with the rebuilt thresholds of commit 43377b8 and this bias: 8.18, 12.66 and 9.75 us
    * - F4
      - The OTA gave 97 % of 13.9 uVrms, all flicker.
      - Degenerated long-channel fold sources, an own replica branch and a 6,000 um2 input pair (design notes 9 and 10).
@@ -265,4 +266,4 @@ limit).
    * - F9
      - CMRR at ff_hot was 61.8 dB, from the trim legs' leakage.
      - Longer bit switches, wider on the upper bits (design note 8).
-     - cmrr, CI run of 6d09e4a: 83.5 dB worst over 30 seeds at ff_hot
+     - cmrr, CI run of 6d09e4a: 83.5 dB worst over 30 seeds at ff_hot; with the bias of F3 and a 200 us transient operating point (design note 43), commit 19ed00b: 83.65 dB worst over 30 seeds at ff_hot
