@@ -50,6 +50,6 @@ Each failure met while the channel was built is listed below with its cause and 
 41. The noise and stability decks first kept the reset block's latch at its mid-level point with the rebuilt thresholds (note 40). Node sets on the latch nodes did not help. ngspice reported each one on a node that joins only the kit's MOS instances as a node set on a non-existent node and ignored it, and the down latch then settled at 0.62 V. The two decks now hold the track and dump switch gates in their track levels with sources, as the phase generator holds them between events, and the stability deck's dump copy holds them in their dump levels as before. Noise then read 2.87, 2.89 and 2.86 uVrms and the worst loop 83.7, 92.5 and 74.1 degrees at tt, ss_cold and ff_hot (commit 43377b8).
 42. INIT did not reach the reset block, so after power-up its event latch and dump timer could stay at their mid-level point, with EV_UP high and the track switch open, until the first comparator crossing (note 31). INIT now clears both latches through a third series PMOS and a parallel NMOS in each latch's reset gate, and the series pull-up devices of both latches are 1.5 um wide against 1 um before, for the set edge with three in series.
 43. With the bias of commit 58217d0 back, start-up reads 8.18, 12.66 and 9.75 us at tt, ss_cold and ff_hot, but cmrr at ff_hot read 60.4 dB worst, six of 30 seeds under 70 dB. The bias does not move with the common mode; the bridge moves the input by -0.73 to +0.88 uV over the 50 mV in every seed. In each failing seed an operating point failed Newton, gmin and source stepping, and ngspice took the end of its default 10 us transient operating point instead, while VBP still settled with about 2.4 us (10 uA into the legs' gates through about 31 kOhm) and sat 11.5 mV off. Seed 4 read 87 dB from a DC sweep of the bridge return, and the six seeds read 84.9 to 88.1 dB with a 200 us transient operating point. The cmrr deck now runs its transient operating point for 200 us, and cmrr at ff_hot reads 83.65 dB worst over 30 seeds (commit 19ed00b). The bias of commit 6d09e4a starts more slowly still, so a fallback in one of the two operating points that set the figure would have given it a false point too. Its CI run read 83.5 dB worst; which of its operating points fell back was not looked at.
-44. With chgtol at 1e-16 C and the trtol of 1 that the XSPICE devices set, each event of the conversion took about 1,500 time steps of 1 to 4 ps (tt, +0.7 mV, 10 us): 634 at the comparator-to-latch edge, 441 at the end of the dump, where DL crosses its inverter, and 139 on the DT timer, with 27 % of the time points rejected for truncation error and 84 of 92 s in device evaluation. chgtol 1e-15 C with a trtol of 3 cut it to 678 steps an event, and eight perturbed 20 us runs at tt on the netlists of commit 8672b5f (+-1, +-0.5, +-0.7, +0.246 and +0.254 mV) all finished with no event of the wrong polarity. The 1 mV period agrees with a 1 ns, 1e-18 C run within 0.0003 %. chgtol 1e-14 C stopped with a time step too small at 6.4 us, and a trtol of 7 fired a second event 101 ns after a real one. The conversion and linearity decks take 1e-15 C and a trtol of 3; one conversion sign at tt then took 9.2 minutes against 24 before.
+44. With chgtol at 1e-16 C and the trtol of 1 that the XSPICE devices set, each event of the conversion took about 1,500 time steps of 1 to 4 ps (tt, +0.7 mV, 10 us): 634 at the comparator-to-latch edge, 441 at the end of the dump, where DL crosses its inverter, and 139 on the DT timer, with 27 % of the time points rejected for truncation error and 84 of 92 s in device evaluation. chgtol 1e-15 C with a trtol of 3 cut it to 678 steps an event, and eight perturbed 20 us runs at tt on the netlists of commit 8672b5f (+-1, +-0.5, +-0.7, +0.246 and +0.254 mV) all finished with no event of the wrong polarity. The 1 mV period agrees with a 1 ns, 1e-18 C run within 0.0003 %. chgtol 1e-14 C stopped with a time step too small at 6.4 us, and a trtol of 7 fired a second event 101 ns after a real one. The conversion and linearity decks take 1e-15 C and a trtol of 3; one conversion sign at tt then took 9.2 minutes against 24 before. On the netlists of commit 6d09e4a, 1e-15 C with a trtol of 1 had stopped one run and put one period 5 % off (note 22), so the perturbed set holds for the rebuilt blocks only and is to be repeated after each change of the event path.
 45. Trapezoidal integration at the same tolerances stopped four of the eight perturbed runs with a time step too small and fired EV_UP and EV_DN at the same instant at +0.246 mV, so the benches keep gear.
 46. The linearity bench now finds the nearest-null code with the conversion bench's own trim search before its three runs, which run side by side. At ff_hot it read 0.485 % with a trimmed offset of -26.9 uV (runs on the netlists of commit 8672b5f outside the sign-off), where before it gave no figure (note 39).
