@@ -53,3 +53,5 @@ Each failure met while the channel was built is listed below with its cause and 
 44. With chgtol at 1e-16 C and the trtol of 1 that the XSPICE devices set, each event of the conversion took about 1,500 time steps of 1 to 4 ps (tt, +0.7 mV, 10 us): 634 at the comparator-to-latch edge, 441 at the end of the dump, where DL crosses its inverter, and 139 on the DT timer, with 27 % of the time points rejected for truncation error and 84 of 92 s in device evaluation. chgtol 1e-15 C with a trtol of 3 cut it to 678 steps an event, and eight perturbed 20 us runs at tt on the netlists of commit 8672b5f (+-1, +-0.5, +-0.7, +0.246 and +0.254 mV) all finished with no event of the wrong polarity. The 1 mV period agrees with a 1 ns, 1e-18 C run within 0.0003 %. chgtol 1e-14 C stopped with a time step too small at 6.4 us, and a trtol of 7 fired a second event 101 ns after a real one. The conversion and linearity decks take 1e-15 C and a trtol of 3; one conversion sign at tt then took 9.2 minutes against 24 before. On the netlists of commit 6d09e4a, 1e-15 C with a trtol of 1 had stopped one run and put one period 5 % off (note 22), so the perturbed set holds for the rebuilt blocks only and is to be repeated after each change of the event path.
 45. Trapezoidal integration at the same tolerances stopped four of the eight perturbed runs with a time step too small and fired EV_UP and EV_DN at the same instant at +0.246 mV, so the benches keep gear.
 46. The linearity bench now finds the nearest-null code with the conversion bench's own trim search before its three runs, which run side by side. At ff_hot it read 0.485 % with a trimmed offset of -26.9 uV (runs on the netlists of commit 8672b5f outside the sign-off), where before it gave no figure (note 39).
+47. The gain-law bench on commit 19ed00b reads a worst drift of 1.17 % at tt, 3.01 % at ss and 6.82 % at ff, all at 105 C, with every -40 C and 27 C point within 0.41 %. Against ss at 105 C, ff's tail runs 4.3 % higher and its V_q 5.6 % lower. The tail's diode MT2 (1800/3 um) has 0.090 V of V_sg at ff and 105 C and leaves saturation, so the loop reads 3.2 to 3.35 % above its ideal product there (-0.15 % at tt, -0.55 % at ss), and the NPS/NP mirror, with its drains at 0.36 and 0.9 V, puts I2 2 % above PTAT at -40 C and 1.9 % below it at 105 C at every process. The stack diodes have 0.056, 0.091 and 0.131 V of V_gs at 105 C at ff, tt and ss, so V_q falls 8.7, 4.6 and 3.3 % short of PTAT there.
+48. A level shift between MT2's drain and gate, built as a PTAT current through rppd, was tried twice and taken back. At 214 kOhm (0.33 uA from a new PMOS on IPTAT) the gain-law operating point failed gmin stepping at the deck's reltol of 1e-6, with or without the current; at 100 kOhm and 0.67 uA the ff drift fell to 5.19 %, but tt read 15.5 % with 14 gmin failures and ss_cold gave no figure, because MT2 then carried NPS minus the shift current, which multiplies NPS's drain-voltage error by 1.6. A diagnosis copy with ideal drain shifts on MT2 and on the stack diodes (not a design) brought the three processes within 0.5 % of each other at 105 C, but left the law about -3.5 % there: its curvature in ln T (-0.325, of which G_m / I_T gives -0.17, V_q -0.085 and the tail -0.07) needs a convex term that neither the bias nor the threshold block has. At ss, -40 C and 1.08 V the upper feeds keep only 0.137 V, so a fixed drain shift of the upper stack diodes does not fit either.
