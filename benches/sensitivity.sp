@@ -64,6 +64,17 @@ set work = $curplot
 let r_zero = @rsens[resistance]
 let vdd_point = @vdd[dc]
 
+* Each run ends on a count of events after the first one, which sets the
+* time origin.  It takes at least 2 periods, and up to 12 while its longest
+* and shortest period differ by more than 0.05 % of their mean.  Edges while
+* INIT is held are not events.
+set least = 2
+set most = 12
+set spread_limit = 5e-4
+set level = 0.6
+set t_init = 201n
+set t_bound = 40u
+
 * values leave the operating point's plot as words, since a plot-prefixed
 * vector read failed after an earlier plot was destroyed
 op
@@ -92,17 +103,76 @@ foreach place 1 2
   foreach signal 500 -500
     let r_run = r_zero * (1 + $signal * 1u / v_sens)
     alter rsens = $&r_run
-    save ev_up ev_dn
-    * With chgtol at 1e-16 C the steps shorten at each event by themselves, and a
-    * 10 ns limit gives the 1 mV event period within 0.005 % of a 1 ns run at 1e-18 C.
-    tran 10n 8.2u 0 10n
-    set point = $curplot
-    let n_last = length(time) - 1
-    let t_last = time[n_last]
-    if t_last < 8.19u
-      echo "error: the run at $signal uV ended at" $&t_last
-      quit 1
+    if $signal gt 0
+      set event = ev_up
+    else
+      set event = ev_dn
     end
+    save ev_up ev_dn
+
+    * Event count
+    * The run pauses on each rising edge of the event line and on the
+    * falling edge after it, and the loop works in the run's own plot.  With
+    * chgtol at 1e-16 C the steps shorten at each event by themselves, and a
+    * 10 ns limit gives the 1 mV event period within 0.005 % of a 1 ns run at
+    * 1e-18 C.
+    stop when v($event) > $level
+    tran 10n $t_bound 0 10n
+    set point = $curplot
+    let stamps = vector($most + 1) * 0
+    let count = 0
+    let pauses = 0
+    let running = 1
+    while running gt 0
+      let t_last = time[length(time) - 1]
+      if t_last ge $t_bound * 0.999999
+        echo "error: the run at $signal uV saw" $&count "events in" $t_bound "s"
+        quit 1
+      end
+      if pauses gt $most + 2
+        echo "error: the run at $signal uV paused" $&pauses "times for" $&count "events"
+        quit 1
+      end
+
+      if t_last gt $t_init
+        let stamps[count] = t_last
+        if count ge $least
+          let shortest = stamps[1] - stamps[0]
+          let longest = shortest
+          let k = 1
+          while k lt count
+            let gap = stamps[k + 1] - stamps[k]
+            if gap lt shortest
+              let shortest = gap
+            end
+            if gap gt longest
+              let longest = gap
+            end
+            let k = k + 1
+          end
+          let spread = (longest - shortest) * count / (stamps[count] - stamps[0])
+          if spread le $spread_limit
+            let running = 0
+          end
+          if count ge $most
+            let running = 0
+          end
+        end
+        let count = count + 1
+      end
+      let pauses = pauses + 1
+
+      if running gt 0
+        delete all
+        stop when v($event) < $level
+        resume
+        delete all
+        stop when v($event) > $level
+        resume
+      end
+    end
+    delete all
+    echo "run at $signal uV:" $&count "events"
     wrdata sensitivity_p{$place}.s{$signal}.dat v(ev_up) v(ev_dn)
     setplot $work
     destroy $point

@@ -3,7 +3,6 @@
 # trim.py    trim spans and steps from the code sweep
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,18 +10,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import read_table, trim_figures
-from bobbridge.report import emit
+from bobbridge.report import bench_folder, emit
 
 FIGURES = ("span_up_pct", "span_down_pct", "min_step_pct", "max_step_pct")
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("trim: SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = bench_folder("trim")
+    if folder is None:
         return 1
 
-    path = Path(folder) / "trim.dat"
+    path = folder / "trim.dat"
     try:
         table = read_table(path)
         missing = [name for name in ("code", "i_sens") if name not in table]

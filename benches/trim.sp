@@ -41,6 +41,8 @@ VNDLY  in_dly  vss     0.6
 * Bridge legs
 * ----------------------------------------------------------------------------
 
+* The dummy leg stays, because leaving it out moves the sensor bias by
+* 0.07 % at tt.
 XSENS  vdd vss vbp vbpc sens vss bs6 bs5 bs4 bs3 bs2 bs1 bs0 bb_trimdac
 XDUMMY vdd vss vbp vbpc ref  vss br6 br5 br4 br3 br2 br1 br0 bb_trimdac
 
@@ -87,6 +89,13 @@ RR6    vdd     br6     1k
 * Newton alone never settles the translinear loop from zero, so go straight
 * to gmin stepping for the first point
 option noopiter
+
+* A code step that turns off bit 3, 4 or 5 leaves Newton wandering, and every
+* such point falls back to gmin stepping from zero.  20 iterations before the
+* fallback and gmin steps of 3 instead of 10 cut each fallback from about 340
+* to 150 iterations.
+option itl2 = 20 gminfactor = 3
+
 set wr_singlescale
 set wr_vecnames
 set curplot = new
@@ -96,48 +105,66 @@ op
 let iptat_ua = 1e6 * i(vptat)
 echo "IPTAT sink at this temperature (uA):" $&iptat_ua
 
-* Codes swept up and down
 dc vcode 0 127 1
-set sweep_up = $curplot
-dc vcode 127 0 -1
-set sweep_down = $curplot
+set sweep = $curplot
 setplot $work
 
 * a sweep that stops early leaves fewer than 128 points and voids the run
-let points_up = length({$sweep_up}.i(visens))
-let points_down = length({$sweep_down}.i(visens))
-if points_up < 128
-  echo "error: the upward code sweep stopped after" $&points_up "points"
+let points = length({$sweep}.i(visens))
+if points < 128
+  echo "error: the code sweep stopped after" $&points "points"
   quit 1
 end
-if points_down < 128
-  echo "error: the downward code sweep stopped after" $&points_down "points"
-  quit 1
-end
-
-* A sweep point that needs gmin stepping can settle on a false solution, so
-* every code where the two sweeps disagree is solved again from scratch.
-let i_up = {$sweep_up}.i(visens)
-let i_down = {$sweep_down}.i(visens)
+let i_sens = {$sweep}.i(visens)
 let code = vector(128)
 setscale code
-let i_sens = i_up
+
+* Superposition check
+* The bits add to within 1e-6 of the bias, so a code more than 1e-5 off the
+* least-squares sum of bit weights is taken for a false solution and solved
+* again from scratch.  A false code spreads up to a sixteenth of its error
+* over the fit of the others, so each pass takes only the codes above a
+* quarter of the worst misfit.
+let mid = abs(i_sens[64])
+let fresh = code * 0
 let resolved = 0
-let k = 0
-while k < 128
-  let i_back = i_down[127 - k]
-  if abs(i_up[k] - i_back) > 1e-6 * abs(i_up[k])
-    alter vcode dc = k
-    op
-    set point = $curplot
-    setplot $work
-    let i_sens[k] = {$point}.i(visens)
-    destroy $point
-    let resolved = resolved + 1
+let pass = 0
+while pass < 9
+  let fit = code * 0 + mean(i_sens)
+  foreach weight 1 2 4 8 16 32 64
+    let sign = 2 * (floor(code / $weight) - 2 * floor(code / (2 * $weight))) - 1
+    let fit = fit + sign * mean(i_sens * sign)
   end
-  let k = k + 1
+  let misfit = abs(i_sens - fit) / mid
+  let worst = vecmax(misfit)
+  let suspect = (misfit gt 1e-5) * (misfit gt worst / 4) * (fresh eq 0)
+  if vecmax(suspect) eq 0
+    break
+  end
+  if pass eq 8
+    echo "error: codes still off the sum of bit weights after 8 passes"
+    quit 1
+  end
+
+  let k = 0
+  while k < 128
+    if suspect[k] gt 0
+      alter vcode dc = k
+      op
+      set point = $curplot
+      let i_here = i(visens)
+      setplot $work
+      let i_sens[k] = {$point}.i_here
+      let fresh[k] = 1
+      let resolved = resolved + 1
+    end
+    let k = k + 1
+  end
+  let pass = pass + 1
 end
-echo "codes solved again (sweeps disagreed):" $&resolved
+let kept = 128 * mean((misfit gt 1e-5) * fresh)
+echo "codes solved again (off the sum of bit weights):" $&resolved
+echo "codes still off after solving again:" $&kept
 wrdata trim.dat i_sens
 .endc
 
