@@ -55,3 +55,6 @@ Each failure met while the channel was built is listed below with its cause and 
 46. The linearity bench now finds the nearest-null code with the conversion bench's own trim search before its three runs, which run side by side. At ff_hot it read 0.485 % with a trimmed offset of -26.9 uV (runs on the netlists of commit 8672b5f outside the sign-off), where before it gave no figure (note 39).
 47. The gain-law bench on commit 19ed00b reads a worst drift of 1.17 % at tt, 3.01 % at ss and 6.82 % at ff, all at 105 C, with every -40 C and 27 C point within 0.41 %. Against ss at 105 C, ff's tail runs 4.3 % higher and its V_q 5.6 % lower. The tail's diode MT2 (1800/3 um) has 0.090 V of V_sg at ff and 105 C and leaves saturation, so the loop reads 3.2 to 3.35 % above its ideal product there (-0.15 % at tt, -0.55 % at ss), and the NPS/NP mirror, with its drains at 0.36 and 0.9 V, puts I2 2 % above PTAT at -40 C and 1.9 % below it at 105 C at every process. The stack diodes have 0.056, 0.091 and 0.131 V of V_gs at 105 C at ff, tt and ss, so V_q falls 8.7, 4.6 and 3.3 % short of PTAT there.
 48. A level shift between MT2's drain and gate, built as a PTAT current through rppd, was tried twice and taken back. At 214 kOhm (0.33 uA from a new PMOS on IPTAT) the gain-law operating point failed gmin stepping at the deck's reltol of 1e-6, with or without the current; at 100 kOhm and 0.67 uA the ff drift fell to 5.19 %, but tt read 15.5 % with 14 gmin failures and ss_cold gave no figure, because MT2 then carried NPS minus the shift current, which multiplies NPS's drain-voltage error by 1.6. A diagnosis copy with ideal drain shifts on MT2 and on the stack diodes (not a design) brought the three processes within 0.5 % of each other at 105 C, but left the law about -3.5 % there: its curvature in ln T (-0.325, of which G_m / I_T gives -0.17, V_q -0.085 and the tail -0.07) needs a convex term that neither the bias nor the threshold block has. At ss, -40 C and 1.08 V the upper feeds keep only 0.137 V, so a fixed drain shift of the upper stack diodes does not fit either.
+49. A trim code step that turns off bit 3, 4 or 5 defeated Newton from the previous code, and each such point fell back to gmin stepping from zero (about 340 to 450 iterations, 21 a seed at tt and up to 61 at ss_cold over the two sweeps), so the trim bench took 45 CPU minutes in CI. It now sweeps once with itl2 at 20 and a gmin factor of 3 (about 150 iterations a fallback), and in place of the second sweep it fits all 128 codes as a sum of bit weights and solves again from scratch every code more than 1e-5 of the bias off that fit, in up to eight passes, failing if any stays off. In the 30 seeds at each of the three corners 8 seeds held false solutions, up to 84 % of the bias at codes 96 to 104 of ss_cold seed 9 and 1.3 % at code 44 of ff_hot seed 6, and each was solved again. On seeds 1 to 6 at tt and ss_cold every figure agrees with the old deck within 3.3e-5 % of the bias, and the 90 runs took 9.2 CPU minutes (runs on the netlists of commit 8672b5f).
+50. Each sensitivity run now pauses on the event line's edges and ends on a count of events: at least two periods, and up to twelve while the longest and shortest period differ by more than 0.05 % of their mean. A half-against-half period test was first fooled by paired events and stopped a run after three periods, which read 77.9 % at tt, -40 C and 1.08 V; the test now uses the longest less the shortest period. At tt, 105 C and 1.08 V two periods read 1.7676 % against 1.7708 % for twelve and 1.7712 % for the old 8 us deck, and the twelve runs of the three corners take about 18 CPU minutes against 52.
+51. At -40 C and 1.08 V the sensitivity runs on the netlists of commit 8672b5f saw EV_UP and EV_DN rise together for about 70 ns some 95 ns after each up event at tt, and 107 ns after each down event at ss_cold, with both comparator outputs low and VINT between the thresholds, so the reset block fired the second event. The drift then read 14.8, 19.4 and 8.2 % at tt, ss_cold and ff_hot. The conversion runs of commit 43377b8, made before INIT reached the reset block, show no coincident events at any corner in either sign.
