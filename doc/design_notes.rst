@@ -58,3 +58,4 @@ Each failure met while the channel was built is listed below with its cause and 
 49. A trim code step that turns off bit 3, 4 or 5 defeated Newton from the previous code, and each such point fell back to gmin stepping from zero (about 340 to 450 iterations, 21 a seed at tt and up to 61 at ss_cold over the two sweeps), so the trim bench took 45 CPU minutes in CI. It now sweeps once with itl2 at 20 and a gmin factor of 3 (about 150 iterations a fallback), and in place of the second sweep it fits all 128 codes as a sum of bit weights and solves again from scratch every code more than 1e-5 of the bias off that fit, in up to eight passes, failing if any stays off. In the 30 seeds at each of the three corners 8 seeds held false solutions, up to 84 % of the bias at codes 96 to 104 of ss_cold seed 9 and 1.3 % at code 44 of ff_hot seed 6, and each was solved again. On seeds 1 to 6 at tt and ss_cold every figure agrees with the old deck within 3.3e-5 % of the bias, and the 90 runs took 9.2 CPU minutes (runs on the netlists of commit 8672b5f).
 50. Each sensitivity run now pauses on the event line's edges and ends on a count of events: at least two periods, and up to twelve while the longest and shortest period differ by more than 0.05 % of their mean. A half-against-half period test was first fooled by paired events and stopped a run after three periods, which read 77.9 % at tt, -40 C and 1.08 V; the test now uses the longest less the shortest period. At tt, 105 C and 1.08 V two periods read 1.7676 % against 1.7708 % for twelve and 1.7712 % for the old 8 us deck, and the twelve runs of the three corners take about 18 CPU minutes against 52.
 51. At -40 C and 1.08 V the sensitivity runs on the netlists of commit 8672b5f saw EV_UP and EV_DN rise together for about 70 ns some 95 ns after each up event at tt, and 107 ns after each down event at ss_cold, with both comparator outputs low and VINT between the thresholds, so the reset block fired the second event. The drift then read 14.8, 19.4 and 8.2 % at tt, ss_cold and ff_hot. The conversion runs of commit 43377b8, made before INIT reached the reset block, show no coincident events at any corner in either sign.
+52. The linearity bench with the offset nulled reads 0.883 % at tt (commit 0a85e2e: rates 2.0573, 1.9594 and 0.55554 MHz at +1, -1 and +0.25 mV, no doubled events). Each event removes C_r (V_q + s t_d), and the carried comparators' delay fits t_d = t0 + V / s with t0 about 4.2 ns and V about 0.41 mV (comparator bench at tt: 5.09, 5.63 and 7.50 ns for the n cell at 0.47, 0.29 and 0.07 mV/ns, 0.42 ns between the cells). The V / s part acts as a slightly larger V_q, but s t0 differs by about 1.2 mV between the 1 mV ramp (0.385 mV/ns) and the 0.25 mV ramp, 0.65 % of V_q. Five continuous-time redesigns of the n cell were tried on the comparator bench at tt (diode and cross-coupled loads after the pair, four such stages with a replica decision, the same with doubled branches, a feedback pull-down on the gain node, a gain node straight after the pair): all were slower at equal current (5.3 to 10.5 ns at 9 to 17 uA), and only the doubled branches reached 3.75 ns, at 24 uA. A stage with diode and cross-coupled loads gains 1 / (1 - r) but slows by the same factor, about 0.2 ns per factor of e at 2 uA into 1 fF of wire, and the decision node then swings 0.3 V from the rail on about 3 fF from a current of twice the branch current times the chain's relative imbalance, so a 2 ns cell needs about fifteen times the current-gain product at that node. A cross pair drawn below 0.15 um width latched through narrow-width effects and took 19 ns. None of the candidates was committed.
