@@ -68,3 +68,48 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Block records and crossings outside CI
+# ----------------------------------------------------------------------------
+
+RECORDS_CONFIG   := benches/records.toml
+RECORDS_DIR      := build/records
+RECORD_BENCHES   := window,gain_law,comparator
+RECORD_CORNERS   := tt,ss_cold,ff_hot
+CROSSING_BENCHES := window,gain_law,comparator,stability,noise,startup
+CROSSING_CORNERS := ss_cold,ff_hot_low,ff_hot_wcs,ss_cold_bcs
+COMMA            := ,
+
+RECORDS_DOC = $(PYTHON) benches/records.py --config $(RECORDS_CONFIG) \
+	--records $(RECORDS_DIR)/records $(RECORD_BENCHES) $(RECORD_CORNERS) \
+	--crossings $(RECORDS_DIR)/crossings $(CROSSING_BENCHES) $(CROSSING_CORNERS) \
+	--output doc/records.rst
+
+.PHONY: records crossings records-doc
+
+# A failed run must not stop the record, because the document lists it. The
+# lock keeps two simulations at most when both targets run under make -j.
+# The commit of the netlists goes beside the runs, marked when the schematics
+# differ from it.
+RECORD_COMMIT = { git rev-parse --short HEAD; git diff --quiet HEAD -- xschem spice || \
+	echo "with uncommitted schematic changes"; } | tr '\n' ' '
+
+records: netlists
+	@mkdir -p $(RECORDS_DIR)
+	@$(RECORD_COMMIT) >$(RECORDS_DIR)/records.commit
+	-flock $(RECORDS_DIR)/.lock signoff sim $(RECORDS_CONFIG) $(subst $(COMMA), ,$(RECORD_BENCHES)) \
+	    --corner $(RECORD_CORNERS) --samples 0 --seed 1 -j 2 \
+	    --out $(RECORDS_DIR)/records >$(RECORDS_DIR)/records.log 2>&1
+	$(RECORDS_DOC)
+
+crossings: netlists
+	@mkdir -p $(RECORDS_DIR)
+	@$(RECORD_COMMIT) >$(RECORDS_DIR)/crossings.commit
+	-flock $(RECORDS_DIR)/.lock signoff sim $(RECORDS_CONFIG) $(subst $(COMMA), ,$(CROSSING_BENCHES)) \
+	    --corner $(CROSSING_CORNERS) --samples 0 --seed 1 -j 2 \
+	    --out $(RECORDS_DIR)/crossings >$(RECORDS_DIR)/crossings.log 2>&1
+	$(RECORDS_DOC)
+
+records-doc:
+	$(RECORDS_DOC)
