@@ -112,12 +112,12 @@ foreach place 1 2
 
     * Event count
     * The run pauses on each rising edge of the event line and on the
-    * falling edge after it, and the loop works in the run's own plot.  With
-    * chgtol at 1e-16 C the steps shorten at each event by themselves, and a
-    * 10 ns limit gives the 1 mV event period within 0.005 % of a 1 ns run at
-    * 1e-18 C.
+    * falling edge after it, and the loop works in the run's own plot.  The
+    * steps are held to 2 ns, because at ss, -40 C and 1.08 V a 6.7 ns step
+    * that ended as the track timer's inverter switched set the up latch with
+    * both comparators low.
     stop when v($event) > $level
-    tran 10n $t_bound 0 10n
+    tran 2n $t_bound 0 2n
     set point = $curplot
     let stamps = vector($most + 1) * 0
     let count = 0

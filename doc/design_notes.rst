@@ -59,3 +59,6 @@ Each failure met while the channel was built is listed below with its cause and 
 50. Each sensitivity run now pauses on the event line's edges and ends on a count of events: at least two periods, and up to twelve while the longest and shortest period differ by more than 0.05 % of their mean. A half-against-half period test was first fooled by paired events and stopped a run after three periods, which read 77.9 % at tt, -40 C and 1.08 V; the test now uses the longest less the shortest period. At tt, 105 C and 1.08 V two periods read 1.7676 % against 1.7708 % for twelve and 1.7712 % for the old 8 us deck, and the twelve runs of the three corners take about 18 CPU minutes against 52.
 51. At -40 C and 1.08 V the sensitivity runs on the netlists of commit 8672b5f saw EV_UP and EV_DN rise together for about 70 ns some 95 ns after each up event at tt, and 107 ns after each down event at ss_cold, with both comparator outputs low and VINT between the thresholds, so the reset block fired the second event. The drift then read 14.8, 19.4 and 8.2 % at tt, ss_cold and ff_hot. The conversion runs of commit 43377b8, made before INIT reached the reset block, show no coincident events at any corner in either sign.
 52. The linearity bench with the offset nulled reads 0.883 % at tt (commit 0a85e2e: rates 2.0573, 1.9594 and 0.55554 MHz at +1, -1 and +0.25 mV, no doubled events). Each event removes C_r (V_q + s t_d), and the carried comparators' delay fits t_d = t0 + V / s with t0 about 4.2 ns and V about 0.41 mV (comparator bench at tt: 5.09, 5.63 and 7.50 ns for the n cell at 0.47, 0.29 and 0.07 mV/ns, 0.42 ns between the cells). The V / s part acts as a slightly larger V_q, but s t0 differs by about 1.2 mV between the 1 mV ramp (0.385 mV/ns) and the 0.25 mV ramp, 0.65 % of V_q. Five continuous-time redesigns of the n cell were tried on the comparator bench at tt (diode and cross-coupled loads after the pair, four such stages with a replica decision, the same with doubled branches, a feedback pull-down on the gain node, a gain node straight after the pair): all were slower at equal current (5.3 to 10.5 ns at 9 to 17 uA), and only the doubled branches reached 3.75 ns, at 24 uA. A stage with diode and cross-coupled loads gains 1 / (1 - r) but slows by the same factor, about 0.2 ns per factor of e at 2 uA into 1 fF of wire, and the decision node then swings 0.3 V from the rail on about 3 fF from a current of twice the branch current times the chain's relative imbalance, so a 2 ns cell needs about fifteen times the current-gain product at that node. A cross pair drawn below 0.15 um width latched through narrow-width effects and took 19 ns. None of the candidates was committed.
+53. The second event of note 51 is a step of the simulator, not of the circuit. In the sensitivity run at ss, -40 C and 1.08 V (+0.5 mV, mid code, commit 0a85e2e) every latch and timer node had settled 9 ns after the dump, with both comparators low; the run then took steps of 3.6, 3.7 and 6.7 ns while DT ramped, and the step that ended as DT crossed its inverter's threshold came back with the up latch set (QU 0.94 V) and the timer reset, 23 ns after the dump. The same deck with the steps held to 2 ns ran its first two periods without a second event. The sensitivity deck now holds its steps to 2 ns; the conversion and linearity decks keep 10 ns, and their runs at the three corners of commit 0a85e2e show no coincident or repeated events.
+54. With the 2 ns steps the sensitivity runs at ss_cold read 7.73 % at -40 C and 1.08 V, 0.26 % at -40 C and 1.32 V, 2.99 % at 105 C and 1.08 V and 3.36 % at 105 C and 1.32 V, with no stray event (commit 0a85e2e with the 2 ns deck). The gain-law bench puts G_m / V_q within 0.16 % of its reference at ss, -40 C and 1.08 V, so the 7.7 % comes from the reset path: in the run of note 53 the top plate of C_r still sat 13 mV from X at the end of each dump, with V_q at 156 mV, so each event removed about 8 % too little charge. This is the switch drive of the dump transmission gate at 1.08 V and -40 C (note 13), and widening the gate is limited by its charge injection, which differs between the two thresholds.
+55. The crossing runs of ``make crossings`` (doc/records.rst) kept stability, noise and start-up within their rows at ff, 105 C and 1.08 V and with the passives swapped, but the stability deck's operating point fails at ss, -40 C and 1.08 V with bcs passives: gmin stepping, source stepping and the transient operating point all return NaN, first on the track copy's IREF, while the same deck solves at ss_cold with wcs passives. The cause is not yet found.
