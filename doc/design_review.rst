@@ -229,8 +229,8 @@ limit).
      - linearity at tt, commit 58217d0 with chgtol: three tables written, error 0.718 %
    * - B3
      - Every transient ran with a 1 ns step limit, the trim search ran inside the conversion transient, and the conversion bench passed the 30-minute limit.
-     - chgtol of 1e-16 C shortens the steps at each event, so the event benches take a 10 ns limit (1 mV period within 0.005 % of a 1 ns run at 1e-18 C). The trim search is its own DC deck (8 s), and the two signs run side by side. The bench times are kept in doc/bench_times.rst.
-     - convert at tt: 14.3 min, still over the 10 minutes a bench may take (pending, bench_times)
+     - chgtol of 1e-16 C shortens the steps at each event, so the event benches take a 10 ns limit (1 mV period within 0.005 % of a 1 ns run at 1e-18 C). The trim search is its own DC deck (8 s), and the two signs run side by side. The conversion and linearity decks then judge steps against 1e-15 C with a trtol of 3 (about 680 steps an event against 1,500, design note 44), the trim bench sweeps once and checks each code against a sum of bit weights (note 49), and the sensitivity runs end on a count of events (note 50). The bench times are kept in doc/bench_times.rst.
+     - convert, commit 0a85e2e with the three corners side by side: 11 to 13 min a corner against 24 before; trim over 90 seeds 9.2 CPU min against 45; sensitivity 18 CPU min against 52 (pending, bench_times, until the CI run's times are in)
    * - F1
      - Transients stopped with a time step too small at node iref.
      - A 1 ns step crossed a latch's regeneration on fF nets, which the default chgtol never questions, and the kit's MOS model returned NaN (design notes 17 and 22). chgtol is 1e-16 C. The overload bench's 1 TOhm shunt and node sets are gone.
@@ -250,19 +250,19 @@ limit).
    * - F5
      - V_q+ and V_q- differed by 3.2 mV at tt.
      - Both threshold stacks built alike in their own wells, bulk on source, with every feed cascoded from one gate (design notes 27, 35 and 36).
-     - window, commit 2eba2ba: -0.16 to 0 mV at tt, -1.32 to -0.09 mV at ss_cold, -0.01 to +0.11 mV at ff_hot; open (threshold_centring)
+     - window, make records on commit 3e1dd85: -0.16 to 0 mV at tt, -1.33 to -0.09 mV at ss_cold, -0.01 to +0.11 mV at ff_hot; open (threshold_centring)
    * - F6
      - V_q rose x1.44 from -40 to 105 C, so the T^2 tail did not flatten G_m / V_q.
      - The DC gain-law bench measures G_m / V_q at nine points; the threshold stacks now give V_q independent of the process at 27 C.
-     - gain_law, commit 2eba2ba: drift 1.17 % at tt, 3.01 % at ss and 6.82 % at ff against 1 %; open (sensitivity, design notes 24 and 28)
+     - gain_law, commit 19ed00b: drift 1.17 % at tt, 3.01 % at ss and 6.82 % at ff against 1 %; sensitivity, commit 0a85e2e: 1.87 % worst at tt, 6.30 % at ff_hot, 7.73 % at ss_cold; open (sensitivity, design notes 24, 28, 47, 48 and 54)
    * - F7
      - The gain sat near -5 % at tt.
      - The rebuilt threshold block raised V_q at tt from 182 to 187.5 mV and made it nearly independent of the process at 27 C. C_int and C_r grew to 22.8 um squares, which centres the gain between ss_cold and ff_hot. The dump does not yet settle at ss_cold (C1).
-     - convert: 2.25 % at tt and 16.08 % at ff_hot on commit 2eba2ba, 6.80 % at ss_cold with the channel's own operating point of commit b4de0e7; met at the three corners
+     - convert, commit 0a85e2e: 2.25 % at tt, 6.80 % at ss_cold and 16.08 % at ff_hot; met at the three corners
    * - F8
      - Switch drive at 1.08 V, ss and -40 C, overload recovery and the count boundary had no run.
-     - The overload bench is in the configuration and runs without shunts. The count boundary has its measurement test (DR11). Switch drive is open.
-     - overload at tt as in F1; switch_drive and overload_row stay pending
+     - The overload bench is in the configuration and runs without shunts. The count boundary has its measurement test (DR11). Switch drive is open: at ss, -40 C and 1.08 V the dump leaves 13 mV of the 156 mV V_q on C_r, which puts the rate 7.7 % high there (design note 54).
+     - overload at tt as in F1; sensitivity at ss_cold, commit 1113d9d: 7.73 % at -40 C and 1.08 V; switch_drive and overload_row stay pending
    * - F9
      - CMRR at ff_hot was 61.8 dB, from the trim legs' leakage.
      - Longer bit switches, wider on the upper bits (design note 8).
