@@ -254,7 +254,7 @@ limit).
    * - F6
      - V_q rose x1.44 from -40 to 105 C, so the T^2 tail did not flatten G_m / V_q.
      - The DC gain-law bench measures G_m / V_q at nine points; the threshold stacks now give V_q independent of the process at 27 C.
-     - gain_law, commit 19ed00b: drift 1.17 % at tt, 3.01 % at ss and 6.82 % at ff against 1 %; sensitivity, commit 0a85e2e: 1.87 % worst at tt, 6.30 % at ff_hot, 7.73 % at ss_cold; open (sensitivity, design notes 24, 28, 47, 48 and 54)
+     - gain_law, commit 19ed00b: drift 1.17 % at tt, 3.01 % at ss and 6.82 % at ff against 1 %; sensitivity: 1.87 % worst at tt and 6.30 % at ff_hot (commit 0a85e2e), 7.73 % at ss_cold (commit 1113d9d); open (sensitivity, design notes 24, 28, 47, 48 and 54)
    * - F7
      - The gain sat near -5 % at tt.
      - The rebuilt threshold block raised V_q at tt from 182 to 187.5 mV and made it nearly independent of the process at 27 C. C_int and C_r grew to 22.8 um squares, which centres the gain between ss_cold and ff_hot. The dump does not yet settle at ss_cold (C1).
