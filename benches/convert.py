@@ -60,14 +60,21 @@ FIXTURE_NETS = {"vbp", "vbpc", "itail", "ip_ota", "in_ota", "in_int", "in_thr", 
 BENCH_NETS = {"iref", "iptat", "sens", "ref"}
 
 
-def nodeset_lines(path):
-    """Node sets for the channel from the trim fixture's operating point."""
+def printed_voltages(path):
+    """The (node, voltage) pairs of an ngspice 'print all' listing, one per line."""
     pairs = []
     for line in Path(path).read_text().splitlines():
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
         if not match:
             raise ValueError(f"{path}: unparsed line {line!r}")
-        name, value = match.group(1), float(match.group(2))
+        pairs.append((match.group(1), float(match.group(2))))
+    return pairs
+
+
+def nodeset_lines(path):
+    """Node sets for the channel from the trim fixture's operating point."""
+    pairs = []
+    for name, value in printed_voltages(path):
         head, _, rest = name.partition(".")
         if head in FIXTURE_PLACES and rest:
             pairs.append((f"{FIXTURE_PLACES[head]}.{rest}", value))
@@ -82,15 +89,8 @@ def nodeset_lines(path):
 
 def channel_nodeset_lines(path):
     """Node sets for every analog node of the channel from its own operating point."""
-    pairs = []
-    for line in Path(path).read_text().splitlines():
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise ValueError(f"{path}: unparsed line {line!r}")
-        name, value = match.group(1), float(match.group(2))
-        if "#" in name or name.startswith("n."):
-            continue
-        pairs.append((name, value))
+    pairs = [(name, value) for name, value in printed_voltages(path)
+             if "#" not in name and not name.startswith("n.")]
     if not pairs:
         raise ValueError(f"{path}: no node of the channel")
     return [f".nodeset v({name})={value!r}" for name, value in pairs]

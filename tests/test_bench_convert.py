@@ -145,3 +145,23 @@ def test_runs_in_turn_report_each_failure(tmp_path):
     assert str(folders[1] / "run.log") in str(problem.value)
     assert str(folders[0] / "run.log") not in str(problem.value)
     assert all((folder / "run.log").exists() for folder in folders)
+
+
+def test_fixture_nodes_map_into_the_channel(tmp_path):
+    listing = tmp_path / "convert_nodes.txt"
+    listing.write_text("xbias.vn = 0.61\nvzero = 0.48\nsens = 0.5\nxcmp.q = 1.2\n")
+    assert convert.nodeset_lines(listing) == [
+        ".nodeset v(xdut.xbias.vn)=0.61", ".nodeset v(xdut.vzero)=0.48", ".nodeset v(sens)=0.5"]
+
+
+def test_channel_nodes_skip_branches_and_internal_nodes(tmp_path):
+    listing = tmp_path / "channel_op.nodes"
+    listing.write_text("xdut.x = 0.48\nvdd#branch = -2e-4\nn.xdut.xbias.xrref.nr1 = 0.3\n")
+    assert convert.channel_nodeset_lines(listing) == [".nodeset v(xdut.x)=0.48"]
+
+
+def test_unparsed_listing_line_fails(tmp_path):
+    listing = tmp_path / "channel_op.nodes"
+    listing.write_text("xdut.x = 0.48\nNo. of Data Rows : 1\n")
+    with pytest.raises(ValueError, match="unparsed line"):
+        convert.channel_nodeset_lines(listing)
