@@ -3,7 +3,6 @@
 # convert.py    trim search and signed conversions of the channel
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import crossing_times, gain_error_pct, read_table
-from bobbridge.report import emit
+from bobbridge.report import command_environment, emit
 
 SIGNAL_UV    = 700.0
 WINDOW_MS    = 1024 / 16.384e6 * 1e3
@@ -226,14 +225,10 @@ def conversion_figures(trim, result_pos, result_neg, events_pos, vdd_v):
 # ----------------------------------------------------------------------------
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd_v = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as problem:
-        print(f"convert: sign-off environment incomplete ({problem})", file=sys.stderr)
+    environment = command_environment("convert")
+    if environment is None:
         return 1
+    folder, header, netlist, vdd_v = environment
 
     try:
         trim, base, seeds = null_offset(CONVERT_DECK, header, netlist, folder)

@@ -3,7 +3,6 @@
 # linearity.py    event-rate linearity of the trimmed channel
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from bobbridge.measure import event_rate_hz, linearity_error_pct, read_table
-from bobbridge.report import emit
+from bobbridge.report import command_environment, emit
 from convert import null_offset, signed_runs
 
 LINEARITY_DECK = ROOT / "benches" / "linearity.sp"
@@ -51,14 +50,10 @@ def linearity_figures(tables, vdd_v):
 # ----------------------------------------------------------------------------
 
 def main(limit=None):
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd_v = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as problem:
-        print(f"linearity: sign-off environment incomplete ({problem})", file=sys.stderr)
+    environment = command_environment("linearity")
+    if environment is None:
         return 1
+    folder, header, netlist, vdd_v = environment
 
     try:
         trim, base, seeds = null_offset(LINEARITY_DECK, header, netlist, folder)

@@ -3,7 +3,6 @@
 # startup.py    threshold settling time after the supply ramp
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import read_table
-from bobbridge.report import emit
+from bobbridge.report import bench_folder, emit
 
 BAND       = 0.01     # settling band, fraction of the final value
 HOLD_S     = 50e-6    # end of the record that must lie inside the band
@@ -62,13 +61,12 @@ def settle_time(time_s, volts, band, hold_s):
 # ----------------------------------------------------------------------------
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("startup: SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = bench_folder("startup")
+    if folder is None:
         return 1
 
     try:
-        table = read_table(Path(folder) / "startup.dat")
+        table = read_table(folder / "startup.dat")
         time_s = table["time"]
         finals = {name: table[name][-1] for name in ("vq_hi", "vq_lo")}
         for name, final in finals.items():

@@ -32,3 +32,13 @@ def bench_folder(bench):
         print(f"{bench}: SIGNOFF_DIR is not set", file=sys.stderr)
         return None
     return Path(folder)
+
+
+def command_environment(bench):
+    """Run folder, model header, netlist and supply of a command bench, or None after saying so."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as problem:
+        print(f"{bench}: sign-off environment incomplete ({problem})", file=sys.stderr)
+        return None
