@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from bobbridge.measure import read_table
+from postrun import run_post
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -39,10 +40,7 @@ def write_row(folder, row):
 
 
 def run_main(monkeypatch, folder):
-    figures = {}
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(cmrr, "emit", lambda name, value: figures.__setitem__(name, value))
-    return cmrr.main(), figures
+    return run_post(monkeypatch, cmrr, folder)
 
 
 # ----------------------------------------------------------------------------

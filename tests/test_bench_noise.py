@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from postrun import run_post
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -54,14 +55,11 @@ def write_totals(folder, case="noise_totals.txt"):
 
 
 def run_main(monkeypatch, folder, celsius="27"):
-    figures = {}
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     if celsius is None:
         monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     else:
         monkeypatch.setenv("SIGNOFF_TEMP", celsius)
-    monkeypatch.setattr(noise, "emit", lambda name, value: figures.__setitem__(name, value))
-    return noise.main(), figures
+    return run_post(monkeypatch, noise, folder)
 
 
 # ----------------------------------------------------------------------------

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from bobbridge.measure import read_table
+from postrun import run_post
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -26,10 +27,7 @@ def load(case):
 
 
 def run_main(monkeypatch, folder):
-    figures = {}
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(overload, "emit", lambda name, value: figures.__setitem__(name, value))
-    return overload.main(), figures
+    return run_post(monkeypatch, overload, folder)
 
 
 # ----------------------------------------------------------------------------

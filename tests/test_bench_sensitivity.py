@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from postrun import run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -47,10 +48,7 @@ def write_place(folder, place, rate_pos_hz, rate_neg_hz, periods=2):
 
 
 def run_main(monkeypatch, folder):
-    figures = {}
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(sensitivity, "emit", lambda name, value: figures.__setitem__(name, value))
-    return sensitivity.main(), figures
+    return run_post(monkeypatch, sensitivity, folder)
 
 
 # ----------------------------------------------------------------------------

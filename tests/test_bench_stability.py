@@ -11,6 +11,7 @@ import pytest
 from scipy.optimize import brentq
 
 from bobbridge.measure import read_table
+from postrun import run_post
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -104,10 +105,7 @@ def bilateral_loop(freq):
 
 
 def run_main(monkeypatch, folder):
-    figures = {}
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(stability, "emit", lambda name, value: figures.__setitem__(name, value))
-    return stability.main(), figures
+    return run_post(monkeypatch, stability, folder)
 
 
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from postrun import run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -34,10 +35,7 @@ def write_table(folder, vq_hi, vq_lo):
 
 
 def run_main(monkeypatch, folder):
-    figures = {}
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(startup, "emit", lambda name, value: figures.__setitem__(name, value))
-    return startup.main(), figures
+    return run_post(monkeypatch, startup, folder)
 
 
 # ----------------------------------------------------------------------------

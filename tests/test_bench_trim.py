@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from postrun import run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,10 +31,7 @@ def write_table(folder, codes, values, names=("code", "i_sens")):
 
 
 def run_main(monkeypatch, folder):
-    figures = {}
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(trim, "emit", lambda name, value: figures.__setitem__(name, value))
-    return trim.main(), figures
+    return run_post(monkeypatch, trim, folder)
 
 
 def test_straight_dac(monkeypatch, tmp_path):
