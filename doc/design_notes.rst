@@ -62,3 +62,5 @@ Each failure met while the channel was built is listed below with its cause and 
 53. The second event of note 51 is a step of the simulator, not of the circuit. In the sensitivity run at ss, -40 C and 1.08 V (+0.5 mV, mid code, commit 0a85e2e) every latch and timer node had settled 9 ns after the dump, with both comparators low; the run then took steps of 3.6, 3.7 and 6.7 ns while DT ramped, and the step that ended as DT crossed its inverter's threshold came back with the up latch set (QU 0.94 V) and the timer reset, 23 ns after the dump. The same deck with the steps held to 2 ns ran its first two periods without a second event. The sensitivity deck now holds its steps to 2 ns; the conversion and linearity decks keep 10 ns, and their runs at the three corners of commit 0a85e2e show no coincident or repeated events.
 54. With the 2 ns steps the sensitivity runs at ss_cold read 7.73 % at -40 C and 1.08 V, 0.26 % at -40 C and 1.32 V, 2.99 % at 105 C and 1.08 V and 3.36 % at 105 C and 1.32 V, with no stray event (commit 0a85e2e with the 2 ns deck). The gain-law bench puts G_m / V_q within 0.16 % of its reference at ss, -40 C and 1.08 V, so the 7.7 % comes from the reset path: in the run of note 53 the top plate of C_r still sat 13 mV from X at the end of each dump, with V_q at 156 mV, so each event removed about 8 % too little charge. This is the switch drive of the dump transmission gate at 1.08 V and -40 C (note 13), and widening the gate is limited by its charge injection, which differs between the two thresholds.
 55. The crossing runs of ``make crossings`` (doc/records.rst) kept stability, noise and start-up within their rows at ff, 105 C and 1.08 V and with the passives swapped, but the stability deck's operating point fails at ss, -40 C and 1.08 V with bcs passives: gmin stepping, source stepping and the transient operating point all return NaN, first on the track copy's IREF, while the same deck solves at ss_cold with wcs passives. The cause is not yet found.
+56. At ss_cold X sits at 0.52 to 0.53 V, where the PMOS halves of the track and dump gates, with their bulks on VDD, are held off by back bias (48 kOhm at 0.55 V), so the dump left 10.8 mV on up events and 7.2 mV on down events. With both PMOS bulks on A the dump gate has 11 kOhm there, the residue fell to about 0.5 mV, and sensitivity at ss, -40 C and 1.08 V read 0.86 % against 7.73 % and linearity at ss_cold 0.951 % against 8.47 %, but linearity at ff_hot rose from 0.485 % to 0.805 %, and to 1.864 % with the dump PMOS widened to 8 um. The dump PMOS's well then swings with A against X by up to V_q, through a junction capacitance and a diffusion that is forward biased whenever A sits below X; which of the two moves the ff_hot figure was not separated.
+57. The step on A at the freeze has the same sign in both polarities, about 2.4 mV (1.9 fC) from the track gate's overlap and channel charge. Half-size dummies on A cut it to 0.4 mV and brought linearity at tt to 0.412 % (against 0.883 %), but the dump gate's dummies, on while A tracks, added a voltage-dependent capacitance to C_r and moved the reference rate by 1.9 %; only track dummies would be kept. A 5 kOhm rppd resistor between the dump gate and X made linearity at ff_hot 7.04 % with clean event periods and was taken back, cause not looked at. At ss_cold X ends each dump about 5 mV from its level before the event, which shrinks each packet by about 3 % of V_q; this belongs to the integrator and is not yet looked at.
