@@ -64,4 +64,4 @@ Each failure met while the channel was built is listed below with its cause and 
 55. The crossing runs of ``make crossings`` (doc/records.rst) kept stability, noise and start-up within their rows at ff, 105 C and 1.08 V and with the passives swapped, but the stability deck's operating point fails at ss, -40 C and 1.08 V with bcs passives: gmin stepping, source stepping and the transient operating point all return NaN, first on the track copy's IREF, while the same deck solves at ss_cold with wcs passives. The cause is not yet found.
 56. At ss_cold X sits at 0.52 to 0.53 V, where the PMOS halves of the track and dump gates, with their bulks on VDD, are held off by back bias (48 kOhm at 0.55 V), so the dump left 10.8 mV on up events and 7.2 mV on down events. With both PMOS bulks on A the dump gate has 11 kOhm there, the residue fell to about 0.5 mV, and sensitivity at ss, -40 C and 1.08 V read 0.86 % against 7.73 % and linearity at ss_cold 0.951 % against 8.47 %, but linearity at ff_hot rose from 0.485 % to 0.805 %, and to 1.864 % with the dump PMOS widened to 8 um. The dump PMOS's well then swings with A against X by up to V_q, through a junction capacitance and a diffusion that is forward biased whenever A sits below X; which of the two moves the ff_hot figure was not separated.
 57. The step on A at the freeze has the same sign in both polarities, about 2.4 mV (1.9 fC) from the track gate's overlap and channel charge. Half-size dummies on A cut it to 0.4 mV and brought linearity at tt to 0.412 % (against 0.883 %), but the dump gate's dummies, on while A tracks, added a voltage-dependent capacitance to C_r and moved the reference rate by 1.9 %; only track dummies would be kept. A 5 kOhm rppd resistor between the dump gate and X made linearity at ff_hot 7.04 % with clean event periods and was taken back, cause not looked at. At ss_cold X ends each dump about 5 mV from its level before the event, which shrinks each packet by about 3 % of V_q; this belongs to the integrator and is not yet looked at.
-58. With the track PMOS's bulk on A and the dump PMOS's bulk on X instead, sensitivity at ss, -40 C and 1.08 V read 0.71 %, but linearity read 2.28 % at tt, 2.10 % at ss_cold and 1.14 % at ff_hot (runs on commit 616bf22 with that change). The dump PMOS's A-side diffusion is then forward biased against its well by up to V_q whenever A tracks above X, and the current it passes into X grows with the time A spends there, so it is larger per event at the slow 0.25 mV ramp. A dump PMOS whose well sits on either of its terminals is forward biased by up to V_q in one polarity, so the dump gate needs its bulk on VDD with a gate boost, or a well switched away from A and X. Neither bulk change is committed.
+58. With the track PMOS's bulk on A and the dump PMOS's bulk on X instead, sensitivity at ss, -40 C and 1.08 V read 0.71 %, but linearity read 2.28 % at tt, 2.10 % at ss_cold and 1.14 % at ff_hot (runs on commit 616bf22 with that change). The dump PMOS's A-side diffusion is then forward biased against its well by up to V_q whenever A tracks above X, and a current through it into X would grow with the time A spends there, so it would be larger per event at the slow 0.25 mV ramp; the junction currents were not read to confirm it. A dump PMOS whose well sits on either of its terminals is forward biased by up to V_q in one polarity, so the dump gate needs its bulk on VDD with a gate boost, or a well switched away from A and X. Neither bulk change is committed.
