@@ -88,13 +88,13 @@ RECORDS_DOC = $(PYTHON) benches/records.py --config $(RECORDS_CONFIG) \
 
 .PHONY: records crossings records-doc
 
+# The commit of the netlists goes beside the runs, marked when the schematics or
+# the logic differ from it.
+RECORD_COMMIT = { git rev-parse --short HEAD; git diff --quiet HEAD -- xschem spice rtl || \
+	echo "with uncommitted schematic or logic changes"; } | tr '\n' ' '
+
 # A failed run must not stop the record, because the document lists it. The
 # lock keeps two simulations at most when both targets run under make -j.
-# The commit of the netlists goes beside the runs, marked when the schematics
-# differ from it.
-RECORD_COMMIT = { git rev-parse --short HEAD; git diff --quiet HEAD -- xschem spice || \
-	echo "with uncommitted schematic changes"; } | tr '\n' ' '
-
 records: netlists
 	@mkdir -p $(RECORDS_DIR)
 	@$(RECORD_COMMIT) >$(RECORDS_DIR)/records.commit
@@ -113,3 +113,29 @@ crossings: netlists
 
 records-doc:
 	$(RECORDS_DOC)
+
+# ----------------------------------------------------------------------------
+# Over-range and release records
+# ----------------------------------------------------------------------------
+
+OVERRANGE_DIR     := $(RECORDS_DIR)/overrange
+RELEASE_DIR       := $(RECORDS_DIR)/release
+OVERRANGE_CORNERS := ss_cold,ff_hot
+RELEASE_CORNERS   := tt
+
+.PHONY: overrange
+
+# Each bench runs two transients side by side, so its corners run one at a
+# time to keep two simulations at most.
+overrange: all
+	@mkdir -p $(RECORDS_DIR)
+	@$(RECORD_COMMIT) >$(RELEASE_DIR).commit
+	-flock $(RECORDS_DIR)/.lock signoff sim $(RECORDS_CONFIG) release \
+	    --corner $(RELEASE_CORNERS) --samples 0 --seed 1 -j 1 \
+	    --out $(RELEASE_DIR) >$(RELEASE_DIR).log 2>&1
+	@$(RECORD_COMMIT) >$(OVERRANGE_DIR).commit
+	-flock $(RECORDS_DIR)/.lock signoff sim $(RECORDS_CONFIG) overrange \
+	    --corner $(OVERRANGE_CORNERS) --samples 0 --seed 1 -j 1 \
+	    --out $(OVERRANGE_DIR) >$(OVERRANGE_DIR).log 2>&1
+	$(RECORDS_DOC) --overrange $(OVERRANGE_DIR) $(OVERRANGE_CORNERS) \
+	    --release $(RELEASE_DIR) $(RELEASE_CORNERS)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import GRID_SUPPLIES_V, GRID_TEMPS_C, grid_point_name, read_table
 
-COMMAND = "make records crossings"
+COMMAND = "make records crossings overrange"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 RESULT_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
@@ -70,6 +70,10 @@ REVIEW = {
                           source="design review DR5, freeze delay at 0.29 mV/ns"),
     "delay_diff":   Limit(most=0.1, magnitude=True,
                           source="design review DR3, delay of n cell against p cell"),
+    "ovf":          Limit(least=1,
+                          source="design review DR7, OVF set over the range"),
+    "residue":      Limit(most=1e-4, magnitude=True,
+                          source="design review DR7, settling residue of the dump"),
 }
 
 
@@ -133,9 +137,9 @@ def read_results(log_path, benches, corners):
 
 
 def read_figures(folder):
-    """Every 'name = number' line of a run's deck log and post log."""
+    """Every 'name = number' line of a run's deck, post and command logs."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if not path.is_file():
             continue
@@ -186,6 +190,12 @@ COMPARATOR     = ("delay_n_slow_ns", "delay_n_ns", "delay_n_fast_ns",
                   "delay_mismatch_ns", "offset_n_mv", "offset_p_mv")
 SINGLE_FIGURES = {"stability": ("phase_margin_deg",), "noise": ("vn_uvrms",), "startup": ("settle_us",)}
 
+OVERRANGE_INPUTS = {"pos5": 5, "neg5": -5, "pos10": 10, "neg10": -10}
+OVERRANGE_FIGURES = ("ovf", "count", "events_up", "events_dn", "dumps", "dump_ns", "charge_fc",
+                     "residue_mv", "residue")
+RELEASE_INPUTS = {"full": 1, "quarter": 0.25}
+RELEASE_FIGURES = ("releases", "vzero_x_mean", "vzero_x_min", "vzero_x_max")
+
 
 def point_figures(names):
     return [f"{name}_{grid_point_name(temp, supply)}" for temp, supply in GRID for name in names]
@@ -200,6 +210,10 @@ def needed_figures(bench):
         return list(COMPARATOR)
     if bench in SINGLE_FIGURES:
         return list(SINGLE_FIGURES[bench])
+    if bench == "overrange":
+        return [f"{name}_{label}" for label in OVERRANGE_INPUTS for name in OVERRANGE_FIGURES]
+    if bench == "release":
+        return [f"{name}_{label}" for label in RELEASE_INPUTS for name in RELEASE_FIGURES]
     raise ValueError(f"no record layout for bench {bench}")
 
 
@@ -383,6 +397,35 @@ def single_summary(run, rows_by_figure):
     return [run.corner, number(value), verdict(checks)]
 
 
+def overrange_rows(run):
+    if run.figures is None:
+        return [[run.corner] + ["--"] * 10 + ["run failed"]]
+    rows = []
+    for label, signal_mv in OVERRANGE_INPUTS.items():
+        f = {name: run.figures[f"{name}_{label}"] for name in OVERRANGE_FIGURES}
+        checks = [("OVF low", f["ovf"], REVIEW["ovf"]),
+                  ("residue", f["residue"], REVIEW["residue"])]
+        rows.append([run.corner, f"{signal_mv:+g}", "set" if f["ovf"] >= 1 else "low",
+                     f"{f['count']:.0f}", f"{f['events_up']:.0f}", f"{f['events_dn']:.0f}",
+                     f"{f['dumps']:.0f}", number(f["dump_ns"]), number(f["charge_fc"]),
+                     number(f["residue_mv"], 3), number(f["residue"], 3), verdict(checks)])
+    return rows
+
+
+def release_rows(run):
+    if run.figures is None:
+        return [[run.corner] + ["--"] * 5 + ["run failed"]]
+    rows = []
+    for label, signal_mv in RELEASE_INPUTS.items():
+        f = {name: run.figures[f"{name}_{label}"] for name in RELEASE_FIGURES}
+        extreme = worst([f["vzero_x_min"], f["vzero_x_max"]])
+        rows.append([run.corner, f"{signal_mv:+g}", f"{f['releases']:.0f}",
+                     number(f["vzero_x_mean"], 3), number(f["vzero_x_min"], 3),
+                     number(f["vzero_x_max"], 3),
+                     verdict([("V_zero - X", extreme, REVIEW["vzero_x"])])])
+    return rows
+
+
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
@@ -406,7 +449,7 @@ with the nominal sample and seed 1, on the netlists of commit {commit}. The wind
 temperature and supply over nine points themselves, so of each corner only
 the process and the passives apply. A figure is judged against the specification's row where one
 holds it, and otherwise against the number of the design review named in the
-table of limits. A run that gave no figures is listed in section 3.
+table of limits. A run that gave no figures is listed in section 4.
 
 The limits applied in sections 1 and 2 are listed below.
 """
@@ -456,7 +499,53 @@ and 105 C is among their points at every corner.
 """
 
 
-def document(command, block_runs, crossing_runs, corners, rows_by_figure, commits):
+DUMP_INTRO = """\
+3 Over-range and release
+========================
+
+The over-range and release benches run outside CI on the schematic netlists,
+through ``make overrange``, with the nominal sample and seed 1. Each finds the
+nearest-null trim code with the conversion bench's trim search and starts its
+runs from the whole channel's own operating point. The limits applied in this
+section are listed below.
+"""
+
+OVERRANGE_INTRO = """\
+3.1 Over-range
+--------------
+
+Each over-range run converts one input with the conversion logic in the loop,
+for 336 clock periods in all, which hold the reset, INIT and one window of 256
+periods at TINT_SEL = 3. The run must end with DONE high and OVF set. A dump
+lasts while the dump switch's gate is above half the supply. The charge of a
+dump is C_r, as the kit's capacitor reads at the corner, times the fall of the
+top plate A over the dump, and the residue is A - X when the dump ends, in mV
+and as a fraction of A - X when it starts. Dump time and charge are means over
+the run, and the residue is the worst dump. The dump time is set by the dump
+timer, so each run gives the charge at one dump time only, and no sweep of the
+dump time is built. {provenance}
+"""
+
+RELEASE_INTRO = """\
+3.2 Release
+-----------
+
+Each release run holds INIT for 200 ns and then converts +1 or +0.25 mV for
+20 us without the conversion logic, as the linearity bench does. V_zero - X is
+read in mV where the dump switch's gate falls through half the supply, at every
+release of the run. The worst of the least and greatest value is judged.
+{provenance}
+"""
+
+
+def provenance(commit):
+    if commit is None:
+        return "The set has not run, so its runs are listed in section 4."
+    return f"The runs use the netlists of commit {commit}."
+
+
+def document(command, block_runs, crossing_runs, corners, rows_by_figure, commits,
+             overrange_runs=None, release_runs=None, dump_commits=(None, None)):
     parts = [BANNER.format(command=command)]
 
     block_corners = list(dict.fromkeys(run.corner for run in block_runs))
@@ -542,8 +631,30 @@ def document(command, block_runs, crossing_runs, corners, rows_by_figure, commit
                 rows.append(render(run))
         parts.append(simple_table(header, rows))
 
-    parts.append("3 Failed runs\n=============\n")
-    failed = [(label, run) for label, runs in (("block", block_runs), ("crossing", crossing_runs))
+    if overrange_runs is not None or release_runs is not None:
+        parts.append(DUMP_INTRO)
+        parts.append(simple_table(["figure", "limit", "source"], [
+            ["OVF",                  REVIEW["ovf"].text(),     REVIEW["ovf"].source],
+            ["residue (fraction)",   REVIEW["residue"].text(), REVIEW["residue"].source],
+            ["V_zero - X (mV)",      REVIEW["vzero_x"].text(), REVIEW["vzero_x"].source]]))
+    if overrange_runs is not None:
+        parts.append(OVERRANGE_INTRO.format(provenance=provenance(dump_commits[0])))
+        parts.append("The table lists each input at each corner.\n")
+        rows = [row for run in overrange_runs for row in overrange_rows(run)]
+        parts.append(simple_table(["corner", "input (mV)", "OVF", "COUNT", "up", "down", "dumps",
+                                   "dump (ns)", "charge (fC)", "residue (mV)", "residue", "result"],
+                                  rows))
+    if release_runs is not None:
+        parts.append(RELEASE_INTRO.format(provenance=provenance(dump_commits[1])))
+        parts.append("The table lists each input at each corner.\n")
+        rows = [row for run in release_runs for row in release_rows(run)]
+        parts.append(simple_table(["corner", "input (mV)", "releases", "mean (mV)", "least (mV)",
+                                   "greatest (mV)", "result"], rows))
+
+    parts.append("4 Failed runs\n=============\n")
+    failed = [(label, run) for label, runs in (("block", block_runs), ("crossing", crossing_runs),
+                                               ("over-range", overrange_runs or []),
+                                               ("release", release_runs or []))
               for run in runs if run.error]
     if failed:
         parts.append("Every run that gave no figures is listed below with its error.\n")
@@ -586,12 +697,23 @@ def run_commit(folder):
     return " ".join(words)
 
 
+def dump_commit(folder):
+    """The commit of an over-range or release set, None when the set never ran."""
+    if not Path(folder).with_suffix(".commit").is_file():
+        return None
+    return run_commit(folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the records document from the run folders.")
     parser.add_argument("--config", default="benches/records.toml")
     parser.add_argument("--limits", default="signoff/bobbridge.limits.toml")
     parser.add_argument("--records", nargs=3, metavar=("FOLDER", "BENCHES", "CORNERS"), required=True)
     parser.add_argument("--crossings", nargs=3, metavar=("FOLDER", "BENCHES", "CORNERS"), required=True)
+    parser.add_argument("--overrange", nargs=2, metavar=("FOLDER", "CORNERS"),
+                        default=("build/records/overrange", "ss_cold,ff_hot"))
+    parser.add_argument("--release", nargs=2, metavar=("FOLDER", "CORNERS"),
+                        default=("build/records/release", "tt"))
     parser.add_argument("--output", default="doc/records.rst")
     arguments = parser.parse_args(argv)
 
@@ -601,15 +723,19 @@ def main(argv=None):
         block_runs = run_set(ROOT / arguments.records[0], *arguments.records[1:])
         crossing_runs = run_set(ROOT / arguments.crossings[0], *arguments.crossings[1:])
         commits = (run_commit(ROOT / arguments.records[0]), run_commit(ROOT / arguments.crossings[0]))
-        text = document(COMMAND, block_runs, crossing_runs, corners, rows_by_figure, commits)
+        overrange_runs = run_set(ROOT / arguments.overrange[0], "overrange", arguments.overrange[1])
+        release_runs = run_set(ROOT / arguments.release[0], "release", arguments.release[1])
+        dump_commits = (dump_commit(ROOT / arguments.overrange[0]), dump_commit(ROOT / arguments.release[0]))
+        text = document(COMMAND, block_runs, crossing_runs, corners, rows_by_figure, commits,
+                        overrange_runs, release_runs, dump_commits)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as problem:
         print(f"records: {problem}", file=sys.stderr)
         return 1
 
     Path(ROOT / arguments.output).write_text(text)
-    failed = sum(1 for run in block_runs + crossing_runs if run.error)
-    print(f"records: wrote {arguments.output}, {failed} of "
-          f"{len(block_runs) + len(crossing_runs)} runs gave no figures")
+    every_run = block_runs + crossing_runs + overrange_runs + release_runs
+    failed = sum(1 for run in every_run if run.error)
+    print(f"records: wrote {arguments.output}, {failed} of {len(every_run)} runs gave no figures")
     return 0
 
 

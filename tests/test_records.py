@@ -225,3 +225,105 @@ def test_run_commit_is_read_or_fails(tmp_path):
         records.run_commit(tmp_path / "crossings")
     with pytest.raises(ValueError, match="cannot read"):
         records.run_commit(tmp_path / "missing")
+
+
+# ----------------------------------------------------------------------------
+# Over-range and release sets
+# ----------------------------------------------------------------------------
+
+def overrange_figures(odd=None, ovf=1, residue=5e-5):
+    """Figures of the four over-range inputs, with OVF and residue of -10 mV from odd."""
+    lines = []
+    for label in records.OVERRANGE_INPUTS:
+        level, left = odd if odd and label == "neg10" else (ovf, residue)
+        lines += [f"ovf_{label} = {level}", f"count_{label} = 133", f"events_up_{label} = 139",
+                  f"events_dn_{label} = 0", f"dumps_{label} = 138", f"dump_ns_{label} = 84.4",
+                  f"charge_fc_{label} = 142.9", f"residue_mv_{label} = {left * 180}",
+                  f"residue_{label} = {left}"]
+    return "\n".join(lines) + "\n"
+
+
+def release_figures(least, greatest):
+    lines = []
+    for label in records.RELEASE_INPUTS:
+        lines += [f"releases_{label} = 12", f"vzero_x_mean_{label} = {(least + greatest) / 2}",
+                  f"vzero_x_min_{label} = {least}", f"vzero_x_max_{label} = {greatest}"]
+    return "\n".join(lines) + "\n"
+
+
+def command_set(base, name, bench, runs, log_lines):
+    """A sim folder whose command benches printed into command.log."""
+    folder = base / name
+    for corner, text in runs.items():
+        run = folder / "spec" / bench / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(text)
+    (base / f"{name}.log").write_text("\n".join(log_lines) + "\n")
+    return folder
+
+
+def test_overrange_needs_every_input():
+    names = records.needed_figures("overrange")
+    assert "ovf_pos5" in names and "residue_neg10" in names and len(names) == 36
+    assert records.needed_figures("release")[0] == "releases_full"
+
+
+def test_ovf_limit_wants_the_flag_set():
+    assert records.REVIEW["ovf"].holds(1)
+    assert not records.REVIEW["ovf"].holds(0)
+    assert records.REVIEW["residue"].holds(-0.9e-4)
+    assert not records.REVIEW["residue"].holds(-1.1e-4)
+
+
+def test_overrange_and_release_sections(tmp_path):
+    overrange = command_set(tmp_path, "overrange", "overrange",
+                            {"ss_cold": overrange_figures(odd=(0, 0.07)),
+                             "ff_hot": overrange_figures()},
+                            ["overrange ss_cold: ovf_pos5=1, ovf_neg5=1 and 34 more",
+                             "overrange ff_hot: ovf_pos5=1, ovf_neg5=1 and 34 more"])
+    release = command_set(tmp_path, "release", "release", {"tt": release_figures(-0.02, 0.05)},
+                          ["release tt: releases_full=12 and 7 more"])
+    overrange_runs = records.run_set(overrange, "overrange", "ss_cold,ff_hot")
+    release_runs = records.run_set(release, "release", "tt")
+    missing_runs = records.run_set(tmp_path / "absent", "release", "tt")
+    assert all(run.figures is not None for run in overrange_runs + release_runs)
+
+    text = records.document("make overrange", [], [], records.corner_table(CONFIG),
+                            records.row_limits(LIMITS), ("1234abc", "1234abc"),
+                            overrange_runs, release_runs, ("5678def", None))
+    lines = text.splitlines()
+    ss_cold = [line for line in lines if line.startswith("ss_cold ")]
+    assert len(ss_cold) == 4
+    assert sum(line.endswith("fail (OVF low, residue)") for line in ss_cold) == 1
+    assert sum(line.endswith("pass") for line in ss_cold) == 3
+    assert [line for line in ss_cold if " -10 " in line][0].split()[2] == "low"
+    assert sum(line.startswith("ff_hot ") and line.endswith("pass") for line in lines) == 4
+    release_rows = [line for line in lines if line.startswith("tt ")]
+    assert len(release_rows) == 2 and all(line.endswith("fail (V_zero - X)") for line in release_rows)
+    assert "The runs use the netlists of commit 5678def." in text
+    assert "The set has not run, so its runs are listed in section 4." in text
+
+    text = records.document("make overrange", [], [], records.corner_table(CONFIG),
+                            records.row_limits(LIMITS), ("1234abc", "1234abc"),
+                            overrange_runs, missing_runs, ("5678def", None))
+    assert "- release at tt (release run): not run, the sim log is missing" in text
+
+
+def test_release_judges_the_larger_extreme_in_both_orders(tmp_path):
+    for least, greatest in ((-0.04, 0.01), (-0.01, 0.04)):
+        folder = command_set(tmp_path / f"{least}", "release", "release",
+                             {"tt": release_figures(least, greatest)}, ["release tt: releases_full=12"])
+        (run,) = records.run_set(folder, "release", "tt")
+        assert all(row[-1] == "fail (V_zero - X)" for row in records.release_rows(run))
+    folder = command_set(tmp_path / "pass", "release", "release",
+                         {"tt": release_figures(-0.02, 0.01)}, ["release tt: releases_full=12"])
+    (run,) = records.run_set(folder, "release", "tt")
+    assert all(row[-1] == "pass" for row in records.release_rows(run))
+
+
+def test_overrange_run_missing_a_figure_fails(tmp_path):
+    text = overrange_figures().replace("residue_neg10 = 5e-05\n", "")
+    folder = command_set(tmp_path, "overrange", "overrange", {"ff_hot": text},
+                         ["overrange ff_hot: ovf_pos5=1"])
+    (run,) = records.run_set(folder, "overrange", "ff_hot")
+    assert run.figures is None and "residue_neg10" in run.error

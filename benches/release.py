@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# release.py    V_zero against X at each dump release
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from bobbridge.measure import read_table
+from bobbridge.report import command_environment, emit
+from convert import null_offset, signed_runs
+from overrange import dump_edges
+
+RELEASE_DECK = ROOT / "benches" / "release.sp"
+SIGNALS_UV   = {"full": 1000, "quarter": 250}
+COLUMNS      = ("time", "v(xdut.xrst.dmp)", "v(xdut.vzero)", "v(xdut.x)")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def release_offsets(table, vdd_v):
+    """V_zero - X at the end of every complete dump, in volts."""
+    for name in COLUMNS:
+        if name not in table:
+            raise ValueError(f"the release table has no column {name}")
+    time_s = table["time"]
+    _, ends = dump_edges(time_s, table["v(xdut.xrst.dmp)"], vdd_v)
+    return np.interp(ends, time_s, table["v(xdut.vzero)"]) - np.interp(ends, time_s, table["v(xdut.x)"])
+
+
+def release_figures(name, table, vdd_v, least=3):
+    """Mean, least and greatest V_zero - X over the releases of one run, in mV."""
+    offsets_mv = 1e3 * release_offsets(table, vdd_v)
+    if offsets_mv.size < least:
+        raise ValueError(f"the {name} run has {offsets_mv.size} releases, at least {least} needed")
+    return {
+        f"releases_{name}":      offsets_mv.size,
+        f"vzero_x_mean_{name}":  float(np.mean(offsets_mv)),
+        f"vzero_x_min_{name}":   float(np.min(offsets_mv)),
+        f"vzero_x_max_{name}":   float(np.max(offsets_mv)),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    environment = command_environment("release")
+    if environment is None:
+        return 1
+    folder, header, netlist, vdd_v = environment
+
+    try:
+        trim, base, seeds = null_offset(RELEASE_DECK, header, netlist, folder)
+        signals_v = {name: signal_uv * 1e-6 for name, signal_uv in SIGNALS_UV.items()}
+        signed_runs(RELEASE_DECK, header, netlist, base, seeds, folder, signals_v)
+        figures = {}
+        for name in SIGNALS_UV:
+            figures.update(release_figures(name, read_table(folder / name / "release.dat"), vdd_v))
+    except (KeyError, ValueError, RuntimeError, OSError) as problem:
+        print(f"release: {problem}", file=sys.stderr)
+        return 1
+
+    figures["offset_uv"] = trim["offset_uv"][0]
+    figures["trim_code"] = trim["trim_code"][0]
+    for name, value in figures.items():
+        emit(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
