@@ -65,3 +65,6 @@ Each failure met while the channel was built is listed below with its cause and 
 56. At ss_cold X sits at 0.52 to 0.53 V, where the PMOS halves of the track and dump gates, with their bulks on VDD, are held off by back bias (48 kOhm at 0.55 V), so the dump left 10.8 mV on up events and 7.2 mV on down events. With both PMOS bulks on A the dump gate has 11 kOhm there, the residue fell to about 0.5 mV, and sensitivity at ss, -40 C and 1.08 V read 0.86 % against 7.73 % and linearity at ss_cold 0.951 % against 8.47 %, but linearity at ff_hot rose from 0.485 % to 0.805 %, and to 1.864 % with the dump PMOS widened to 8 um. The dump PMOS's well then swings with A against X by up to V_q, through a junction capacitance and a diffusion that is forward biased whenever A sits below X; which of the two moves the ff_hot figure was not separated.
 57. The step on A at the freeze has the same sign in both polarities, about 2.4 mV (1.9 fC) from the track gate's overlap and channel charge. Half-size dummies on A cut it to 0.4 mV and brought linearity at tt to 0.412 % (against 0.883 %), but the dump gate's dummies, on while A tracks, added a voltage-dependent capacitance to C_r and moved the reference rate by 1.9 %; only track dummies would be kept. A 5 kOhm rppd resistor between the dump gate and X made linearity at ff_hot 7.04 % with clean event periods and was taken back, cause not looked at. At ss_cold X ends each dump about 5 mV from its level before the event, which shrinks each packet by about 3 % of V_q; this belongs to the integrator and is not yet looked at.
 58. With the track PMOS's bulk on A and the dump PMOS's bulk on X instead, sensitivity at ss, -40 C and 1.08 V read 0.71 %, but linearity read 2.28 % at tt, 2.10 % at ss_cold and 1.14 % at ff_hot (runs on commit 616bf22 with that change). The dump PMOS's A-side diffusion is then forward biased against its well by up to V_q whenever A tracks above X, and a current through it into X would grow with the time A spends there, so it would be larger per event at the slow 0.25 mV ramp; the junction currents were not read to confirm it. A dump PMOS whose well sits on either of its terminals is forward biased by up to V_q in one polarity, so the dump gate needs its bulk on VDD with a gate boost, or a well switched away from A and X. Neither bulk change is committed.
+59. At +-5 and +-10 mV the loop runs at its top rate (117 ns a period at ss_cold) and COUNT reads +-133 at ss_cold and +-151 or +-152 at ff_hot in 256 clock periods, with OVF low in all eight runs (make overrange on commit 616bf22). Every event is a fresh pulse, so bb_control's rule of an event held high at four clock edges never fires. A repeat flag from the reset block into OVF, or a count limit per window, is needed (overload_ovf).
+60. In the same runs the dump leaves 5.8 to 13.7 % of A - X on C_r at ss_cold and 0.5 to 3.9 % at ff_hot against 1e-4, and the charge per dump doubles from 5 to 10 mV, because VINT runs past the threshold during each dump at the top rate. Each over-range run takes 10 to 16 minutes, about 620 steps an event over 140 to 160 events, and a corner 24 to 28 minutes, because OVF can only be read once DONE rises after the 66-period INIT and the 256-period window.
+61. At tt, V_zero - X at each release reads -1.08 mV at +1 mV and -2.01 mV at +0.25 mV after the trim (make overrange, release bench, commit 616bf22), against DR3's 0.03 mV; X sits 4.5 to 8 mV below V_zero between dumps and the difference jumps by about 6.6 mV within 10 ns of each release, which points at the dump switch's charge. This was read from the run data once and not followed further.
