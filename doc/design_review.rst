@@ -230,7 +230,7 @@ limit).
    * - B3
      - Every transient ran with a 1 ns step limit, the trim search ran inside the conversion transient, and the conversion bench passed the 30-minute limit.
      - chgtol of 1e-16 C shortens the steps at each event, so the event benches take a 10 ns limit (1 mV period within 0.005 % of a 1 ns run at 1e-18 C). The trim search is its own DC deck (8 s), and the two signs run side by side. The conversion and linearity decks then judge steps against 1e-15 C with a trtol of 3 (about 680 steps an event against 1,500, design note 44), the trim bench sweeps once and checks each code against a sum of bit weights (note 49), and the sensitivity runs end on a count of events (note 50). The bench times are kept in doc/bench_times.rst.
-     - convert, commit 0a85e2e with the three corners side by side: 11 to 13 min a corner against 24 before; trim over 90 seeds 9.2 CPU min against 45; sensitivity 18 CPU min against 52 (pending, bench_times, until the CI run's times are in)
+     - CI run of commit 9243e74: convert 16.0 min at its longest corner against 24.1, trim 14.5 min and sensitivity 29.3 min over all their runs against 45.1 and 51.9, the whole job about 22 minutes; convert stays over the 10 minutes a bench may take (pending, bench_times)
    * - F1
      - Transients stopped with a time step too small at node iref.
      - A 1 ns step crossed a latch's regeneration on fF nets, which the default chgtol never questions, and the kit's MOS model returned NaN (design notes 17 and 22). chgtol is 1e-16 C. The overload bench's 1 TOhm shunt and node sets are gone.

@@ -22,28 +22,28 @@ bobbridge-pdm is a single-channel readout IP for a piezo-resistive MEMS bridge o
 
 ## 1 Results
 
-The table below gives the state of every row of the specification. Each figure comes from the `signoff run` that CI runs, made on commit c889ace in a clean clone, on the schematic (transistor level with estimated wire loads). That commit carries the circuits of commit 6d09e4a with the benches and sign-off options of this round. Rows that are not met are also listed, with their reasons, in `signoff/pending`. The sign-off's verdict was SIGNOFF OPEN, with 9 of 19 rows met and every other row on the pending list. The spec group of that run took 1747 s on 8 cores, and the whole CI job 29.3 minutes.
+The table below gives the state of every row of the specification. Each figure comes from the `signoff run` that CI runs, made on commit 9243e74 in a clean clone, on the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical (gain error at +-0.7 mV) | 5 % | 4.42 % | | | met |
-| function | 20 % | 4.42 % | 11.65 % | 27.87 % | open |
-| linearity | 0.5 % | no figure | no figure | no figure | open |
-| sensitivity | 3 % | no figure | no figure | no figure | open |
-| trim_span_up, 30 seeds | 2 % | met | 2.232 % worst | met | met |
-| trim_span_down, 30 seeds | 2 % | met | 2.271 % worst | met | met |
-| trim_monotonic, 30 seeds | 0 % | met | 0.0317 % worst | met | met |
-| trim_step, 30 seeds | 0.05 % | met | 0.0416 % worst | met | met |
-| cmrr, 30 seeds | 70 dB | met | met | 83.5 dB worst | met |
-| noise (.noise estimate) | 4 uVrms | met | 2.89 worst | met | met |
-| noise_stretch | 2 uVrms | | 2.89 | 2.86 to 2.89 over the corners | stretch, missed |
-| current | 240 uA | 225.7 uA | | | met |
-| stability (worst loop) | 60 deg | met | met | 74.1 deg worst | met |
-| startup | 20 us | | still moving | | open, no row figure |
+| function_typical (gain error at +-0.7 mV) | 5 % | 2.25 % | | | met |
+| function | 20 % | 2.25 % | 6.80 % | 16.08 % | met |
+| linearity | 0.5 % | 0.883 % | 8.47 % | 0.485 % | open |
+| sensitivity (worst of four points) | 3 % | 1.87 % | 7.73 % | 6.30 % | open |
+| trim_span_up, 30 seeds | 2 % | met | 2.237 % worst | met | met |
+| trim_span_down, 30 seeds | 2 % | met | 2.272 % worst | met | met |
+| trim_monotonic, 30 seeds | 0 % | met | 0.0297 % worst | met | met |
+| trim_step, 30 seeds | 0.05 % | met | 0.0410 % worst | met | met |
+| cmrr, 30 seeds | 70 dB | met | met | 83.65 dB worst | met |
+| noise (.noise estimate) | 4 uVrms | 2.87 | 2.89 | 2.87 | met |
+| noise_stretch | 2 uVrms | 2.87 | 2.89 | 2.87 | stretch, missed |
+| current | 240 uA | 222.2 uA | | | met |
+| stability (worst loop) | 60 deg | 83.7 deg | 92.4 deg | 74.2 deg | met |
+| startup | 20 us | 8.18 us | 12.66 us | 9.75 us | met |
 | model, model_inl | 1 %, 0.05 % FS | | | | not built |
 | logic, logic_reset, flow rows | 0 | | | | not built |
 
-Where the table names one worst figure for a row, the other corners met the row with more margin. At ss_cold the convert bench now reaches a figure, because it starts each conversion from the channel's own operating point. Linearity and sensitivity stop in their operating points, and startup still moves in its last 50 us at ss_cold, as the pending list says. At tt the convert bench counts 97 and -90 events after the trim search chose code 37, and at ss_cold 88 and -75 with code 36. Rebuilt bias, threshold and comparator blocks met function at all three corners and linearity at tt in single-bench runs, but made other rows fail in CI and were taken back (doc/design_notes.rst, note 40).
+At tt the convert bench counts 91 and -85 events after the trim search chose code 37, at ss_cold 97 and -75 with code 36, and at ff_hot 100 and -108 with code 38. Linearity at tt is set by the comparators' delay, which does not fall with the ramp (doc/design_notes.rst, note 52), and at ss_cold, like sensitivity there at -40 C and 1.08 V, by the dump switch, which leaves about 8 % of the threshold step on C_r at 1.08 V and -40 C (notes 54 and 56 to 58). Sensitivity at ff_hot is set by the tail law and the threshold stacks at 105 C (notes 47 and 48). The block benches, the crossings of the specification's ranges and the over-range runs are recorded in doc/records.rst.
 
 ## 2 Use
 
@@ -58,6 +58,13 @@ One conversion at the typical corner, and the tests, run as follows:
 ```
 make sim BENCH=convert CORNER=tt
 make test
+```
+
+The block benches, the runs at the crossings of the specification's ranges and the over-range and release records run outside CI, and each writes its results into doc/records.rst together with the commit of its netlists:
+
+```
+make records crossings
+make overrange
 ```
 
 The project needs the `signoff` command, which simulates every bench at each corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
@@ -75,6 +82,6 @@ The project is laid out as shown below.
 | bobbridge/ | measurement code shared by the benches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
-| doc/ | design review, design notes and bench times |
+| doc/ | design review, design notes, bench times and the records of the block benches |
 
 The tools used are ngspice with d_cosim, Verilator, xschem and the IHP SG13G2 kit under `PDK_ROOT`, all from the machine image, and numpy, scipy, matplotlib and pytest from PyPI.
