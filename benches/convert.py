@@ -224,27 +224,40 @@ def conversion_figures(trim, result_pos, result_neg, events_pos, vdd_v):
 # Bench
 # ----------------------------------------------------------------------------
 
-def main():
-    environment = command_environment("convert")
+def trimmed_bench(bench, deck, signals_v, figures_of, limit=None):
+    """Trim search, the signed runs side by side, then the figures that figures_of reads.
+
+    figures_of(folder, vdd_v, trim) returns the bench's figures; the trimmed
+    offset and code are added where it gives none.
+    """
+    environment = command_environment(bench)
     if environment is None:
         return 1
     folder, header, netlist, vdd_v = environment
 
     try:
-        trim, base, seeds = null_offset(CONVERT_DECK, header, netlist, folder)
-        signed_runs(CONVERT_DECK, header, netlist, base, seeds, folder,
-                    {"pos": SIGNAL_UV * 1e-6, "neg": -SIGNAL_UV * 1e-6})
-        results = {sign: read_table(folder / sign / "convert.dat") for sign in ("pos", "neg")}
-
-        figures = conversion_figures(trim, results["pos"], results["neg"],
-                                     read_table(folder / "pos" / "convert_events.dat"), vdd_v)
+        trim, base, seeds = null_offset(deck, header, netlist, folder)
+        signed_runs(deck, header, netlist, base, seeds, folder, signals_v, limit)
+        figures = figures_of(folder, vdd_v, trim)
     except (KeyError, ValueError, RuntimeError, OSError) as problem:
-        print(f"convert: {problem}", file=sys.stderr)
+        print(f"{bench}: {problem}", file=sys.stderr)
         return 1
 
+    figures.setdefault("offset_uv", trim["offset_uv"][0])
+    figures.setdefault("trim_code", trim["trim_code"][0])
     for name, value in figures.items():
         emit(name, value)
     return 0
+
+
+def main():
+    def figures_of(folder, vdd_v, trim):
+        results = {sign: read_table(folder / sign / "convert.dat") for sign in ("pos", "neg")}
+        return conversion_figures(trim, results["pos"], results["neg"],
+                                  read_table(folder / "pos" / "convert_events.dat"), vdd_v)
+
+    return trimmed_bench("convert", CONVERT_DECK,
+                         {"pos": SIGNAL_UV * 1e-6, "neg": -SIGNAL_UV * 1e-6}, figures_of)
 
 
 if __name__ == "__main__":

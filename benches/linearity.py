@@ -11,8 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from bobbridge.measure import event_rate_hz, linearity_error_pct, read_table
-from bobbridge.report import command_environment, emit
-from convert import null_offset, signed_runs
+from convert import trimmed_bench
 
 LINEARITY_DECK = ROOT / "benches" / "linearity.sp"
 RUN_END_S      = 20.2e-6
@@ -50,27 +49,13 @@ def linearity_figures(tables, vdd_v):
 # ----------------------------------------------------------------------------
 
 def main(limit=None):
-    environment = command_environment("linearity")
-    if environment is None:
-        return 1
-    folder, header, netlist, vdd_v = environment
+    signals_v = {name: signal_uv * 1e-6 for name, signal_uv in SIGNALS_UV.items()}
 
-    try:
-        trim, base, seeds = null_offset(LINEARITY_DECK, header, netlist, folder)
-        signals_v = {name: signal_uv * 1e-6 for name, signal_uv in SIGNALS_UV.items()}
-        signed_runs(LINEARITY_DECK, header, netlist, base, seeds, folder, signals_v, limit)
+    def figures_of(folder, vdd_v, trim):
         tables = {name: read_table(folder / name / "linearity.dat") for name in SIGNALS_UV}
-        figures = linearity_figures(tables, vdd_v)
-    except (KeyError, ValueError, RuntimeError, OSError) as problem:
-        print(f"linearity: {problem}", file=sys.stderr)
-        return 1
+        return linearity_figures(tables, vdd_v)
 
-    figures["offset_uv"] = trim["offset_uv"][0]
-    figures["trim_code"] = trim["trim_code"][0]
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
-
+    return trimmed_bench("linearity", LINEARITY_DECK, signals_v, figures_of, limit)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -13,8 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from bobbridge.measure import crossing_times, read_table
-from bobbridge.report import command_environment, emit
-from convert import null_offset, signed_runs
+from convert import trimmed_bench
 
 OVERRANGE_DECK = ROOT / "benches" / "overrange.sp"
 SIGNALS_MV     = {"pos5": 5.0, "neg5": -5.0, "pos10": 10.0, "neg10": -10.0}
@@ -132,16 +131,9 @@ def capacitance(result):
 # ----------------------------------------------------------------------------
 
 def main():
-    environment = command_environment("overrange")
-    if environment is None:
-        return 1
-    folder, header, netlist, vdd_v = environment
+    signals_v = {name: signal_mv * 1e-3 for name, signal_mv in SIGNALS_MV.items()}
 
-    try:
-        trim, base, seeds = null_offset(OVERRANGE_DECK, header, netlist, folder)
-        signals_v = {name: signal_mv * 1e-3 for name, signal_mv in SIGNALS_MV.items()}
-        signed_runs(OVERRANGE_DECK, header, netlist, base, seeds, folder, signals_v, PARALLEL)
-
+    def figures_of(folder, vdd_v, trim):
         figures = {}
         for name in SIGNALS_MV:
             result = read_table(folder / name / "overrange.dat")
@@ -149,16 +141,9 @@ def main():
             capacitance_f = capacitance(result)
             figures.update(conversion_figures(name, result, table, vdd_v, capacitance_f))
             write_dumps(folder / name / "dumps.txt", dump_records(table, vdd_v, capacitance_f))
-    except (KeyError, ValueError, RuntimeError, OSError) as problem:
-        print(f"overrange: {problem}", file=sys.stderr)
-        return 1
+        return figures
 
-    figures["offset_uv"] = trim["offset_uv"][0]
-    figures["trim_code"] = trim["trim_code"][0]
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
-
+    return trimmed_bench("overrange", OVERRANGE_DECK, signals_v, figures_of, PARALLEL)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -13,8 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from bobbridge.measure import read_table
-from bobbridge.report import command_environment, emit
-from convert import null_offset, signed_runs
+from convert import trimmed_bench
 from overrange import dump_edges
 
 RELEASE_DECK = ROOT / "benches" / "release.sp"
@@ -54,28 +53,15 @@ def release_figures(name, table, vdd_v, least=3):
 # ----------------------------------------------------------------------------
 
 def main():
-    environment = command_environment("release")
-    if environment is None:
-        return 1
-    folder, header, netlist, vdd_v = environment
+    signals_v = {name: signal_uv * 1e-6 for name, signal_uv in SIGNALS_UV.items()}
 
-    try:
-        trim, base, seeds = null_offset(RELEASE_DECK, header, netlist, folder)
-        signals_v = {name: signal_uv * 1e-6 for name, signal_uv in SIGNALS_UV.items()}
-        signed_runs(RELEASE_DECK, header, netlist, base, seeds, folder, signals_v)
+    def figures_of(folder, vdd_v, trim):
         figures = {}
         for name in SIGNALS_UV:
             figures.update(release_figures(name, read_table(folder / name / "release.dat"), vdd_v))
-    except (KeyError, ValueError, RuntimeError, OSError) as problem:
-        print(f"release: {problem}", file=sys.stderr)
-        return 1
+        return figures
 
-    figures["offset_uv"] = trim["offset_uv"][0]
-    figures["trim_code"] = trim["trim_code"][0]
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
-
+    return trimmed_bench("release", RELEASE_DECK, signals_v, figures_of)
 
 if __name__ == "__main__":
     sys.exit(main())
