@@ -1,6 +1,19 @@
 # ----------------------------------------------------------------------------
-# postrun.py    a bench's post step run on a prepared folder
+# postrun.py    a bench's post step loaded and run on a prepared folder
 # ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def load_bench(name):
+    """The module of benches/NAME.py, loaded from its file."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def run_post(monkeypatch, module, folder):

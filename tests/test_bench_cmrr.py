@@ -2,7 +2,6 @@
 # test_bench_cmrr.py    known-answer tests of the rejection figures
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 import shutil
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from bobbridge.measure import read_table
-from postrun import run_post
+from postrun import load_bench, run_post
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -23,9 +22,7 @@ COMMON_UV        = 5.0
 BRIDGE_COMMON_UV = 2.0
 SCALE_UV         = -20.0
 
-spec = importlib.util.spec_from_file_location("cmrr_post", ROOT / "benches" / "cmrr.py")
-cmrr = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(cmrr)
+cmrr = load_bench("cmrr")
 
 
 def known_row():

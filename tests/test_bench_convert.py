@@ -2,17 +2,15 @@
 # test_bench_convert.py    known-answer tests of the conversion figures
 # ----------------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
+from postrun import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 
-spec = importlib.util.spec_from_file_location("convert_bench", ROOT / "benches" / "convert.py")
-convert = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(convert)
+convert = load_bench("convert")
 
 VDD_V = 1.2
 

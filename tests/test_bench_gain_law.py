@@ -2,7 +2,6 @@
 # test_bench_gain_law.py    known-answer tests of the G_m and V_q law
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -13,10 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import GRID_SUPPLIES_V, GRID_TEMPS_C, grid_point_name
+from postrun import load_bench
 
-spec = importlib.util.spec_from_file_location("gain_law_post", ROOT / "benches" / "gain_law.py")
-gain_law = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(gain_law)
+gain_law = load_bench("gain_law")
 
 GM_S  = 300e-6
 VQ_V  = 0.18

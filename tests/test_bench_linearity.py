@@ -2,19 +2,17 @@
 # test_bench_linearity.py    known-answer tests of the linearity figures
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from postrun import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-spec = importlib.util.spec_from_file_location("linearity_bench", ROOT / "benches" / "linearity.py")
-linearity = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(linearity)
+linearity = load_bench("linearity")
 
 VDD_V = 1.2
 

@@ -2,20 +2,17 @@
 # test_bench_noise.py    known-answer tests of the noise shares
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
-from postrun import run_post
+from postrun import load_bench, run_post
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
-spec = importlib.util.spec_from_file_location("noise_post", ROOT / "benches" / "noise.py")
-noise = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(noise)
+noise = load_bench("noise")
 
 # Powers of the case noise_totals.txt, in V^2 over 1 Hz to 1 kHz at 27 C
 PER_OHM  = 4 * 1.380649e-23 * 300.15 * 999

@@ -2,7 +2,6 @@
 # test_bench_overload.py    known-answer tests of the overload figures
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import shutil
 from pathlib import Path
 
@@ -10,15 +9,13 @@ import numpy as np
 import pytest
 
 from bobbridge.measure import read_table
-from postrun import run_post
+from postrun import load_bench, run_post
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FILES = ("overload.dat", "overload_reference.dat", "overload_timing.dat")
 
-spec = importlib.util.spec_from_file_location("overload_post", ROOT / "benches" / "overload.py")
-overload = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(overload)
+overload = load_bench("overload")
 
 
 def load(case):

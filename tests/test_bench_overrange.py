@@ -2,19 +2,17 @@
 # test_bench_overrange.py    known-answer tests of the over-range figures
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from postrun import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-spec = importlib.util.spec_from_file_location("overrange_bench", ROOT / "benches" / "overrange.py")
-overrange = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(overrange)
+overrange = load_bench("overrange")
 
 VDD_V = 1.2
 C_R_F = 0.8e-12

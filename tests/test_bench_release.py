@@ -2,19 +2,17 @@
 # test_bench_release.py    known-answer tests of the release figures
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from postrun import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-spec = importlib.util.spec_from_file_location("release_bench", ROOT / "benches" / "release.py")
-release = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(release)
+release = load_bench("release")
 
 VDD_V = 1.2
 

@@ -2,18 +2,11 @@
 # test_bench_sensitivity.py    known-answer tests of the sensitivity drift
 # ----------------------------------------------------------------------------
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
-from postrun import run_post
+from postrun import load_bench, run_post
 
-ROOT = Path(__file__).resolve().parent.parent
-
-spec = importlib.util.spec_from_file_location("sensitivity_post", ROOT / "benches" / "sensitivity.py")
-sensitivity = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(sensitivity)
+sensitivity = load_bench("sensitivity")
 
 VDD_V   = 1.2
 EDGE_S  = 1e-12

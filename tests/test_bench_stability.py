@@ -2,7 +2,6 @@
 # test_bench_stability.py    known-answer tests of the loop margins
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import pytest
 from scipy.optimize import brentq
 
 from bobbridge.measure import read_table
-from postrun import run_post
+from postrun import load_bench, run_post
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -20,9 +19,7 @@ GAIN    = 1000.0
 POLE_1  = 1e3
 POLE_2  = 1e6
 
-spec = importlib.util.spec_from_file_location("stability_post", ROOT / "benches" / "stability.py")
-stability = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(stability)
+stability = load_bench("stability")
 
 LOOPS = stability.CTIA_LOOPS + stability.BIAS_LOOPS
 

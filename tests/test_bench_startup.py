@@ -2,23 +2,18 @@
 # test_bench_startup.py    known-answer tests of the settling time
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
-from postrun import run_post
+from postrun import load_bench, run_post
 
-ROOT = Path(__file__).resolve().parent.parent
 
 DELAY_S = 10e-6
 TAU_S   = 5e-6
 VQ_V    = 0.18
 
-spec = importlib.util.spec_from_file_location("startup_post", ROOT / "benches" / "startup.py")
-startup = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(startup)
+startup = load_bench("startup")
 
 TIME_S = np.linspace(0, 200e-6, 20001)
 

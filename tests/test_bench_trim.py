@@ -2,18 +2,11 @@
 # test_bench_trim.py    known-answer tests of the trim figures
 # ----------------------------------------------------------------------------
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
-from postrun import run_post
+from postrun import load_bench, run_post
 
-ROOT = Path(__file__).resolve().parent.parent
-
-spec = importlib.util.spec_from_file_location("trim_post", ROOT / "benches" / "trim.py")
-trim = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(trim)
+trim = load_bench("trim")
 
 MID_A  = 100e-6
 STEP   = 3e-4

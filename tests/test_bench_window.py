@@ -2,7 +2,6 @@
 # test_bench_window.py    known-answer tests of the threshold window
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -13,10 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import GRID_SUPPLIES_V, GRID_TEMPS_C
+from postrun import load_bench
 
-spec = importlib.util.spec_from_file_location("window_post", ROOT / "benches" / "window.py")
-window = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(window)
+window = load_bench("window")
 
 ZERO  = 0.48
 VQ_V  = 0.187

@@ -2,7 +2,6 @@
 # test_records.py    known-answer tests of the records generator
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -13,10 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import grid_point_name
+from postrun import load_bench
 
-spec = importlib.util.spec_from_file_location("records", ROOT / "benches" / "records.py")
-records = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(records)
+records = load_bench("records")
 
 LIMITS = ROOT / "signoff" / "bobbridge.limits.toml"
 CONFIG = ROOT / "benches" / "records.toml"
