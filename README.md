@@ -22,7 +22,7 @@ bobbridge-pdm is a single-channel readout IP for a piezo-resistive MEMS bridge o
 
 ## 1 Results
 
-The table below gives the state of every row of the specification. Each figure comes from the `signoff run` that CI runs, made on commit 9243e74 in a clean clone, on the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`.
+The table below gives the state of every row of the specification. Each figure comes from the `signoff run` that CI runs, made on commit 9243e74 in a clean clone, on the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`. CI ran once more on commit 9766f5a, whose circuits are those of 9243e74, in a clean clone with an empty HOME: 355 tests passed, every row read the same figure, and the sign-off ended SIGNOFF OPEN with every failing item on the pending list, after a spec group of 1215 s and a whole job of about 21 minutes on 8 cores.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
