@@ -125,7 +125,7 @@ RELEASE_CORNERS   := tt
 
 .PHONY: overrange
 
-# Each bench runs two transients side by side, so its corners run one at a
+# The over-range bench runs three transients side by side, so its corners run one at a
 # time to keep two simulations at most.
 overrange: all
 	@mkdir -p $(RECORDS_DIR)
@@ -139,3 +139,18 @@ overrange: all
 	    --out $(OVERRANGE_DIR) >$(OVERRANGE_DIR).log 2>&1
 	$(RECORDS_DOC) --overrange $(OVERRANGE_DIR) $(OVERRANGE_CORNERS) \
 	    --release $(RELEASE_DIR) $(RELEASE_CORNERS)
+
+# ----------------------------------------------------------------------------
+# Linearity over mismatch seeds
+# ----------------------------------------------------------------------------
+
+SEEDS_DIR := $(RECORDS_DIR)/seeds
+
+.PHONY: seeds
+
+seeds: all
+	@mkdir -p $(RECORDS_DIR)
+	@$(RECORD_COMMIT) >$(SEEDS_DIR).commit
+	-signoff sim benches/seeds.toml linearity --corner tt --samples 3 -j 3 \
+	    --out $(SEEDS_DIR) >$(SEEDS_DIR).log 2>&1
+	@tail -n 3 $(SEEDS_DIR).log

@@ -71,11 +71,23 @@ IRMP   vint_p  0       pwl(0 0 20n 0 20.1n {cint * rate})
 * Comparators loaded by the event latch set inputs
 * ----------------------------------------------------------------------------
 
-VKN    vth_hi  inn_n   0
-VKP    vth_lo  inp_p   0
+* With AZ and PRE low each comparator compares VINT with its window store,
+* which the bench holds on the threshold through the current probe, and its
+* correction store sits at its bias, so the figures are those of the cell
+* before any auto-zero.
+VXR    xref    0       {(vhi + vlo) / 2}
+RAZ    0       az      1k
+RPRE   0       pre     1k
 
-XCMPN  vddn 0 vint_n inn_n  cmp_up ip_cmp bb_comparator_n
-XCMPP  vddp 0 inp_p  vint_p cmp_dn in_cmp bb_comparator_p
+XCMPN  vddn 0 vint_n xref cmp_up ip_cmp xref vth_hi az pre bb_comparator_n
+XCMPP  vddp 0 vint_p xref cmp_dn in_cmp xref vth_hi vth_lo az pre bb_comparator_p
+
+VKN    vth_hi  xcmpn.g2    0
+VKP    vth_lo  xcmpp.g2    0
+VG3N   ip_cmp  xcmpn.g3    0
+VG3RN  ip_cmp  xcmpn.g3r   0
+VG3P   xcmpp.nbd xcmpp.g3  0
+VG3RP  xcmpp.nbd xcmpp.g3r 0
 
 XLUP   lup     cmp_up  vddn vddn sg13_lv_pmos w=1u l=0.13u ng=1
 XLUN   lup     cmp_up  0    0    sg13_lv_nmos w=1u l=0.13u ng=1

@@ -131,13 +131,17 @@ def null_offset(template, header, netlist, folder):
 
 
 def signed_runs(template, header, netlist, base, seeds, folder, signals_v, limit=None):
-    """One transient per named input, side by side, each in its own folder."""
+    """One transient per named input, side by side, each in its own folder.
+
+    An input is a signal in volts, or a dict of the deck's parameters.
+    """
     jobs = []
-    for name, signal_v in signals_v.items():
+    for name, signal in signals_v.items():
         run_folder = folder / name
         run_folder.mkdir(exist_ok=True)
-        jobs.append((compose_deck(template, header, netlist, dict(base, signal_v=signal_v),
-                                  CHANNEL, seeds), Path(template).stem, run_folder))
+        params = dict(base, **signal) if isinstance(signal, dict) else dict(base, signal_v=signal)
+        jobs.append((compose_deck(template, header, netlist, params, CHANNEL, seeds),
+                     Path(template).stem, run_folder))
     run_ngspice_together(jobs, limit)
 
 

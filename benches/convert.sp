@@ -65,7 +65,7 @@ RR6    vdd     tr6     1k
 * ----------------------------------------------------------------------------
 
 XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 tr1 tr0
-+    init ev_up ev_dn bb_channel
++    init ev_up ev_dn rep az pre bb_channel
 
 * ----------------------------------------------------------------------------
 * Conversion control in d_cosim
@@ -75,19 +75,25 @@ XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 t
 .model bb_ctl_cosim d_cosim    simulation="$ROOT/build/logic/bb_control.so" delay=100p
 .model bb_dac_out   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
-a_in  [clkp rst_n start cont tsel1 tsel0 ev_up ev_dn]
-+     [d_clk d_rst_n d_start d_cont d_tsel1 d_tsel0 d_ev_up d_ev_dn] bb_adc_in
-a_ctl [d_clk d_rst_n d_start d_cont d_tsel1 d_tsel0 d_ev_up d_ev_dn]
-+     [d_init d_busy d_done d_ovf d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
+a_in  [clkp rst_n start cont tsel1 tsel0 ev_up ev_dn rep]
++     [d_clk d_rst_n d_start d_cont d_tsel1 d_tsel0 d_ev_up d_ev_dn d_rep] bb_adc_in
+a_ctl [d_clk d_rst_n d_start d_cont d_tsel1 d_tsel0 d_ev_up d_ev_dn d_rep]
++     [d_init d_az d_pre d_busy d_done d_ovf d_fresh d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
 +     bb_ctl_cosim
-a_out [d_init d_busy d_done d_ovf d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
-+     [init_l busy done ovf q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] bb_dac_out
+a_out [d_init d_az d_pre d_busy d_done d_ovf d_fresh d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
++     [init_l az_l pre_l busy done ovf fresh q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] bb_dac_out
 
 * INIT is also held by the bench until 100 ns, so that the integrator is reset
 * at the operating point and no event loop runs there.
 VHOLD  hold    0       pwl(0 {vdd} 100n {vdd} 101n 0)
 BINIT  init_b  0       v = max(v(init_l), v(hold))
 RINIT  init_b  init    1k
+
+* the comparators' precharge and auto-zero phases from the conversion control
+BPRE   pre_b   0       v = max(v(pre_l), v(hold))
+BAZ    az_b    0       v = max(v(az_l), v(hold))
+RPRE   pre_b   pre     1k
+RAZ    az_b    az      1k
 
 * The clock has tanh edges of about 1 ns (10 to 90 %) in place of a pulse
 * source, whose four breakpoints a period took a third of all time steps.

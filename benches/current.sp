@@ -5,6 +5,8 @@ bobbridge channel supply current while converting
 
 .include spice/bb_channel.spice
 
+.param tclk = {1/16.384e6}
+
 * Newton from zero can overshoot into NaN in the kit's MOS model, and every
 * fallback of the operating point then starts from it. 10 GOhm from each node
 * lets it converge, and leaks about 50 pA at X, 0.17 uV of input offset.
@@ -42,12 +44,16 @@ RR2    0       tr2     1k
 RR1    0       tr1     1k
 RR0    0       tr0     1k
 
-* INIT for the first 200 ns of each run
-VINIT  inits   0       pwl(0 {vdd} 200n {vdd} 201n 0)
+* INIT and its centring phases for the first 64 clock periods of each run
+VINIT  inits   0       pwl(0 {vdd} {64*tclk} {vdd} {64*tclk+1n} 0)
+VAZ    azs     0       pwl(0 {vdd} {62*tclk} {vdd} {62*tclk+1n} 0)
+VPRE   pres    0       pwl(0 {vdd} {16*tclk} {vdd} {16*tclk+1n} 0)
 RINIT  inits   init    1k
+RAZ    azs     az      1k
+RPRE   pres    pre     1k
 
 XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 tr1 tr0
-+    init ev_up ev_dn bb_channel
++    init ev_up ev_dn rep az pre bb_channel
 
 * ----------------------------------------------------------------------------
 * Converting at about +0.7 mV

@@ -14,7 +14,7 @@ from bobbridge.measure import event_rate_hz, linearity_error_pct, read_table
 from convert import trimmed_bench
 
 LINEARITY_DECK = ROOT / "benches" / "linearity.sp"
-RUN_END_S      = 20.2e-6
+RUN_END_S      = 23.9e-6
 SIGNALS_UV     = {"pos": 1000, "neg": -1000, "quarter": 250}
 
 

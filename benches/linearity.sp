@@ -17,6 +17,8 @@ bobbridge event-rate linearity of the whole channel
 * Supply, reference currents and bridge
 * ----------------------------------------------------------------------------
 
+.param tclk = {1/16.384e6}
+
 VDD    vdd     0       {vdd}
 
 IREF   iref    0       10u
@@ -57,14 +59,18 @@ RR5    0       tr5     1k
 RR6    vdd     tr6     1k
 
 * ----------------------------------------------------------------------------
-* Channel under test, INIT for the first 200 ns
+* Channel under test, INIT and its centring phases for the first 64 clock periods
 * ----------------------------------------------------------------------------
 
-VINIT  inits   0       pwl(0 {vdd} 200n {vdd} 201n 0)
+VINIT  inits   0       pwl(0 {vdd} {64*tclk} {vdd} {64*tclk+1n} 0)
+VAZ    azs     0       pwl(0 {vdd} {62*tclk} {vdd} {62*tclk+1n} 0)
+VPRE   pres    0       pwl(0 {vdd} {16*tclk} {vdd} {16*tclk+1n} 0)
 RINIT  inits   init    1k
+RAZ    azs     az      1k
+RPRE   pres    pre     1k
 
 XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 tr1 tr0
-+    init ev_up ev_dn bb_channel
++    init ev_up ev_dn rep az pre bb_channel
 
 * ----------------------------------------------------------------------------
 * One 20 us run
@@ -74,7 +80,7 @@ XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 t
 set wr_singlescale
 set wr_vecnames
 save ev_up ev_dn
-tran 10n 20.2u 0 10n
+tran 10n 23.9u 0 10n
 
 let n_last = length(time) - 1
 let t_last = time[n_last]

@@ -10,6 +10,11 @@ bobbridge input noise of the channel from 1 Hz to 1 kHz
 * KLU cannot run a noise analysis
 .option sparse
 
+* The boost rails of bb_resetcap float at DC behind MIM capacitors and closed
+* PMOS switches, and Newton from zero then ran into NaN at tt. 10 GOhm from
+* each node lets the operating point converge, and adds no noise that shows.
+.option rshunt = 1e10
+
 * ----------------------------------------------------------------------------
 * Supply and reference currents
 * ----------------------------------------------------------------------------
@@ -32,7 +37,7 @@ VSIG   signal  0       dc 0 ac 1
 RREF   ref     0       5k
 
 * ----------------------------------------------------------------------------
-* Mid code 64 and INIT low, through 1 kOhm
+* Mid code 64 and INIT, AZ and PRE low, through 1 kOhm
 * ----------------------------------------------------------------------------
 
 RS6    vdd     ts6     1k
@@ -50,25 +55,36 @@ RR2    0       tr2     1k
 RR1    0       tr1     1k
 RR0    0       tr0     1k
 RINIT  0       init    1k
+RAZ    0       az      1k
+RPRE   0       pre     1k
 
 * ----------------------------------------------------------------------------
 * Channel under test
 * ----------------------------------------------------------------------------
 
 XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 tr1 tr0
-+    init ev_up ev_dn bb_channel
++    init ev_up ev_dn rep az pre bb_channel
 
 * The inductor holds VINT at X for DC, as the reset loop does on average, and
 * opens above 0.2 Hz, so C_int integrates the OTA current across the band.
 LHOLD  xdut.vint xdut.x  1e12
 
 * The event latch and the dump timer have a mid-level DC solution as well as
-* the idle one (design note 31), so the switch gates are held by the bench in
-* their track levels, as the phase generator holds them between events.
-VTRK   xdut.xrst.trk   0  {vdd}
-VTRKB  xdut.xrst.trkb  0  0
-VDMP   xdut.xrst.dmp   0  0
-VDMPB  xdut.xrst.dmpb  0  {vdd}
+* the idle one (design note 31), so the bench holds the phases of bb_resetcap
+* in their track levels, as bb_phase holds them between events.
+VTRK   xdut.trk   0  {vdd}
+VTKD   xdut.tkd   0  0
+VDMP   xdut.dmp   0  0
+
+* The comparators' window stores float between INITs, so they are held at the
+* thresholds they store, and the correction stores at their bias. Their
+* sampled noise is not a .noise figure and is listed with the window centring.
+VG2N   xdut.vth_hi     xdut.xcmp_n.g2   0
+VG2P   xdut.vth_lo     xdut.xcmp_p.g2   0
+VG3N   xdut.ip_cmp     xdut.xcmp_n.g3   0
+VG3RN  xdut.ip_cmp     xdut.xcmp_n.g3r  0
+VG3P   xdut.xcmp_p.nbd xdut.xcmp_p.g3   0
+VG3RP  xdut.xcmp_p.nbd xdut.xcmp_p.g3r  0
 
 * ----------------------------------------------------------------------------
 * Operating point, transfer and noise
@@ -97,7 +113,7 @@ if level_sens < 0.3 | level_ref < 0.3 | level_sens > high - 0.3 | level_ref > hi
   echo "error: the bridge is not biased near its common mode"
   let bad = 1
 end
-if v(xdut.cmp_up) > high/2 | v(xdut.cmp_dn) > high/2 | v(xdut.xrst.trk) < high/2 | v(xdut.xrst.dmp) > high/2
+if v(xdut.cmp_up) > high/2 | v(xdut.cmp_dn) > high/2 | v(xdut.trk) < high/2 | v(xdut.dmp) > high/2
   echo "error: the channel is not in its quiescent track state"
   let bad = 1
 end

@@ -10,7 +10,7 @@ bobbridge recovery of the reset loop from an overload
 * lets it converge, and leaks about 50 pA at X, 0.17 uV of input offset.
 .option rshunt = 1e10
 
-.param trelease   = 200n
+.param trelease   = {64/16.384e6}
 .param tstep      = 4.2u
 .param tend       = 14.5u
 .param treference = 8.5u
@@ -66,14 +66,18 @@ RR6    vdd     tr6     1k
 
 * INIT once at the start and never again
 VINIT  inits   0       pwl(0 {vdd} {trelease} {vdd} {trelease+1n} 0)
+VAZ    azs     0       pwl(0 {vdd} {trelease-2/16.384e6} {vdd} {trelease-2/16.384e6+1n} 0)
+VPRE   pres    0       pwl(0 {vdd} {trelease-48/16.384e6} {vdd} {trelease-48/16.384e6+1n} 0)
 RINIT  inits   init    1k
+RAZ    azs     az      1k
+RPRE   pres    pre     1k
 
 * ----------------------------------------------------------------------------
 * Channel under test
 * ----------------------------------------------------------------------------
 
 XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 tr1 tr0
-+    init ev_up ev_dn bb_channel
++    init ev_up ev_dn rep az pre bb_channel
 
 * ----------------------------------------------------------------------------
 * Operating points, overload run, reference run

@@ -17,11 +17,12 @@ from convert import trimmed_bench
 
 OVERRANGE_DECK = ROOT / "benches" / "overrange.sp"
 SIGNALS_MV     = {"pos5": 5.0, "neg5": -5.0, "pos10": 10.0, "neg10": -10.0}
-DUMP_COLUMNS   = ("time", "v(ev_up)", "v(ev_dn)", "v(xdut.xrst.dmp)", "v(xdut.xrst.a)", "v(xdut.x)")
+BURSTS_MV      = {"burst_pos": 20.0, "burst_neg": -20.0}
+DUMP_COLUMNS   = ("time", "v(ev_up)", "v(ev_dn)", "v(xdut.dmp)", "v(xdut.xrst.a)", "v(xdut.x)")
 RESULT_COLUMNS = ("count", "done", "ovf", "end", "stop", "c_r")
 
-# two conversions at a time, so that a corner stays within two processes
-PARALLEL = 2
+# three conversions at a time, so that a corner stays within three processes
+PARALLEL = 3
 
 
 # ----------------------------------------------------------------------------
@@ -47,7 +48,7 @@ def dump_records(table, vdd_v, capacitance_f):
         if name not in table:
             raise ValueError(f"the dump table has no column {name}")
     time_s = table["time"]
-    starts, ends = dump_edges(time_s, table["v(xdut.xrst.dmp)"], vdd_v)
+    starts, ends = dump_edges(time_s, table["v(xdut.dmp)"], vdd_v)
     plate = table["v(xdut.xrst.a)"]
     x = table["v(xdut.x)"]
     step_v = np.interp(starts, time_s, plate) - np.interp(starts, time_s, x)
@@ -131,11 +132,14 @@ def capacitance(result):
 # ----------------------------------------------------------------------------
 
 def main():
-    signals_v = {name: signal_mv * 1e-3 for name, signal_mv in SIGNALS_MV.items()}
+    inputs = {name: {"signal_v": signal_mv * 1e-3, "burst_v": 0.0}
+              for name, signal_mv in SIGNALS_MV.items()}
+    inputs.update({name: {"signal_v": 0.0, "burst_v": burst_mv * 1e-3}
+                   for name, burst_mv in BURSTS_MV.items()})
 
     def figures_of(folder, vdd_v, trim):
         figures = {}
-        for name in SIGNALS_MV:
+        for name in inputs:
             result = read_table(folder / name / "overrange.dat")
             table = read_table(folder / name / "overrange_dumps.dat")
             capacitance_f = capacitance(result)
@@ -143,7 +147,7 @@ def main():
             write_dumps(folder / name / "dumps.txt", dump_records(table, vdd_v, capacitance_f))
         return figures
 
-    return trimmed_bench("overrange", OVERRANGE_DECK, signals_v, figures_of, PARALLEL)
+    return trimmed_bench("overrange", OVERRANGE_DECK, inputs, figures_of, PARALLEL)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -190,7 +190,8 @@ COMPARATOR     = ("delay_n_slow_ns", "delay_n_ns", "delay_n_fast_ns",
                   "delay_mismatch_ns", "offset_n_mv", "offset_p_mv")
 SINGLE_FIGURES = {"stability": ("phase_margin_deg",), "noise": ("vn_uvrms",), "startup": ("settle_us",)}
 
-OVERRANGE_INPUTS = {"pos5": 5, "neg5": -5, "pos10": 10, "neg10": -10}
+OVERRANGE_INPUTS = {"pos5": "+5", "neg5": "-5", "pos10": "+10", "neg10": "-10",
+                    "burst_pos": "+20 burst", "burst_neg": "-20 burst"}
 OVERRANGE_FIGURES = ("ovf", "count", "events_up", "events_dn", "dumps", "dump_ns", "charge_fc",
                      "residue_mv", "residue")
 RELEASE_INPUTS = {"full": 1, "quarter": 0.25}
@@ -405,7 +406,7 @@ def overrange_rows(run):
         f = {name: run.figures[f"{name}_{label}"] for name in OVERRANGE_FIGURES}
         checks = [("OVF low", f["ovf"], REVIEW["ovf"]),
                   ("residue", f["residue"], REVIEW["residue"])]
-        rows.append([run.corner, f"{signal_mv:+g}", "set" if f["ovf"] >= 1 else "low",
+        rows.append([run.corner, signal_mv, "set" if f["ovf"] >= 1 else "low",
                      f"{f['count']:.0f}", f"{f['events_up']:.0f}", f"{f['events_dn']:.0f}",
                      f"{f['dumps']:.0f}", number(f["dump_ns"]), number(f["charge_fc"]),
                      number(f["residue_mv"], 3), number(f["residue"], 3), verdict(checks)])
@@ -516,7 +517,11 @@ OVERRANGE_INTRO = """\
 
 Each over-range run converts one input with the conversion logic in the loop,
 for 336 clock periods in all, which hold the reset, INIT and one window of 256
-periods at TINT_SEL = 3. The run must end with DONE high and OVF set. A dump
+periods at TINT_SEL = 3. The steady inputs (+-5 and +-10 mV) pass the window's
+full scale of 32 counts. A burst moves the input by +-20 mV for 0.6 us, 3.5 us
+into the window, which holds the charge of about 25 counts at about 20 times the
+loop's top rate, so only the repeated dumps can flag it. The run must end with
+DONE high and OVF set. A dump
 lasts while the dump switch's gate is above half the supply. The charge of a
 dump is C_r, as the kit's capacitor reads at the corner, times the fall of the
 top plate A over the dump, and the residue is A - X when the dump ends, in mV

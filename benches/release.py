@@ -18,7 +18,7 @@ from overrange import dump_edges
 
 RELEASE_DECK = ROOT / "benches" / "release.sp"
 SIGNALS_UV   = {"full": 1000, "quarter": 250}
-COLUMNS      = ("time", "v(xdut.xrst.dmp)", "v(xdut.vzero)", "v(xdut.x)")
+COLUMNS      = ("time", "v(xdut.dmp)", "v(xdut.vzero)", "v(xdut.x)")
 
 
 # ----------------------------------------------------------------------------
@@ -31,7 +31,7 @@ def release_offsets(table, vdd_v):
         if name not in table:
             raise ValueError(f"the release table has no column {name}")
     time_s = table["time"]
-    _, ends = dump_edges(time_s, table["v(xdut.xrst.dmp)"], vdd_v)
+    _, ends = dump_edges(time_s, table["v(xdut.dmp)"], vdd_v)
     return np.interp(ends, time_s, table["v(xdut.vzero)"]) - np.interp(ends, time_s, table["v(xdut.x)"])
 
 

@@ -15,6 +15,8 @@ bobbridge sensitivity drift against 27 C and 1.2 V
 * Supply, reference currents and matched bridge at mid code
 * ----------------------------------------------------------------------------
 
+.param tclk = {1/16.384e6}
+
 VDD    vdd     0       {vdd}
 
 IREF   iref    0       10u
@@ -45,12 +47,16 @@ RR2    0       tr2     1k
 RR1    0       tr1     1k
 RR0    0       tr0     1k
 
-* INIT for the first 200 ns of each run
-VINIT  inits   0       pwl(0 {vdd} 200n {vdd} 201n 0)
+* INIT and its centring phases for the first 64 clock periods of each run
+VINIT  inits   0       pwl(0 {vdd} {64*tclk} {vdd} {64*tclk+1n} 0)
+VAZ    azs     0       pwl(0 {vdd} {62*tclk} {vdd} {62*tclk+1n} 0)
+VPRE   pres    0       pwl(0 {vdd} {16*tclk} {vdd} {16*tclk+1n} 0)
 RINIT  inits   init    1k
+RAZ    azs     az      1k
+RPRE   pres    pre     1k
 
 XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 tr1 tr0
-+    init ev_up ev_dn bb_channel
++    init ev_up ev_dn rep az pre bb_channel
 
 * ----------------------------------------------------------------------------
 * +-0.5 mV at the point, then at 27 C and 1.2 V
@@ -72,8 +78,8 @@ set least = 2
 set most = 12
 set spread_limit = 5e-4
 set level = 0.6
-set t_init = 201n
-set t_bound = 40u
+set t_init = 3.907u
+set t_bound = 44u
 
 * values leave the operating point's plot as words, since a plot-prefixed
 * vector read failed after an earlier plot was destroyed

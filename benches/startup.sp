@@ -28,7 +28,7 @@ RSENS  sens    ret     5k
 RREF   ref     ret     5k
 
 * ----------------------------------------------------------------------------
-* Mid code 64 and INIT, through 1 kOhm from the ramped supply
+* Mid code 64 and INIT, AZ and PRE, through 1 kOhm from the ramped supply
 * ----------------------------------------------------------------------------
 
 RS6    vdd     ts6     1k
@@ -46,13 +46,15 @@ RR2    0       tr2     1k
 RR1    0       tr1     1k
 RR0    0       tr0     1k
 RINIT  vdd     init    1k
+RAZ    vdd     az      1k
+RPRE   vdd     pre     1k
 
 * ----------------------------------------------------------------------------
 * Channel under test
 * ----------------------------------------------------------------------------
 
 XDUT vdd 0 iref iptat sens ref ts6 ts5 ts4 ts3 ts2 ts1 ts0 tr6 tr5 tr4 tr3 tr2 tr1 tr0
-+    init ev_up ev_dn bb_channel
++    init ev_up ev_dn rep az pre bb_channel
 
 * ----------------------------------------------------------------------------
 * Ramp from every node at zero

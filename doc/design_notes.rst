@@ -68,3 +68,36 @@ Each failure met while the channel was built is listed below with its cause and 
 59. At +-5 and +-10 mV the loop runs at its top rate (117 ns a period at ss_cold) and COUNT reads +-133 at ss_cold and +-151 or +-152 at ff_hot in 256 clock periods, with OVF low in all eight runs (make overrange on commit 616bf22). Every event is a fresh pulse, so bb_control's rule of an event held high at four clock edges never fires. A repeat flag from the reset block into OVF, or a count limit per window, is needed (overload_ovf).
 60. In the same runs the dump leaves 5.8 to 13.7 % of A - X on C_r at ss_cold and 0.5 to 3.9 % at ff_hot against 1e-4, and the charge per dump doubles from 5 to 10 mV, because VINT runs past the threshold during each dump at the top rate. Each over-range run takes 10 to 16 minutes, about 620 steps an event over 140 to 160 events, and a corner 24 to 28 minutes, because OVF can only be read once DONE rises after the 66-period INIT and the 256-period window.
 61. At tt, V_zero - X at each release reads -1.08 mV at +1 mV and -2.01 mV at +0.25 mV after the trim (make overrange, release bench, commit 616bf22), against DR3's 0.03 mV; X sits 4.5 to 8 mV below V_zero between dumps and the difference jumps by about 6.6 mV within 10 ns of each release, which points at the dump switch's charge. This was read from the run data once and not followed further.
+62. The dump block bench first read X and the plate at the middle of the dump gate's fall. The fall kicks X by 2 to 3 mV, so every charge error read about 1 % off. The bench now reads both 1 ns before the gate leaves 90 % of its top level. C_r is the plate's small-signal capacitance at 1 MHz in a copy of bb_resetcap with both switches open and the track dummy on (808 fF at tt, of which 783 fF is the MIM capacitor). The capacitance drawn from VINT while the plate tracks reads about 0.4 % higher, because it holds the track switch's channel, and is printed beside it. The probe in series with the cell's X port also feeds the port's own 12 to 14 fF as X moves over an event (up to 17 mV at ff_hot), which read as up to 0.15 % of lost charge, so the bench adds that charge back.
+63. The first split cells (commit 101c050) boosted NMOS track and dump gates by 0.11 to 0.12 VDD, with a 2 um dump switch and 4.2 kOhm of rppd between the switch and X. The dump settled (residue under 0.14 % of the step at every corner), but the switch's channel and overlap charge left the plate 1.7, 2.6 and 3.9 mV below X at ss_cold, tt and ff_hot, and the charge errors read +1.06 and -1.19 %, +1.24 and -1.49 %, +1.71 and -2.05 % (up and down, dump bench with the readings of note 62 before its port correction). X moved by 17 to 82 mV during the dump. Fixed in part by note 66.
+64. Opening the track switch during INIT, so that its boost would be charged when INIT ends, left the plate floating for the whole of INIT. When the switch closed again the plate's charge kicked VINT across a threshold, and the dump bench saw events at 207 and 316 ns, just after INIT. During INIT the dump switch is now closed as well, so the plate sits at X, and both boosts are charged at the end of INIT.
+65. A weak 0.3/4 um pull-down meant to slow the dump gate's fall did the opposite. Its own channel charge, about 8 fC, pulled the gate from 1.3 to 0.6 V within 0.5 ns (dump bench at tt, uncommitted). The pull-down is now a minimum switch in series with an always-on 0.3/24 um device, whose channel charge does not move.
+66. With the series resistor on the X side, the plate side of the switch saw the lower impedance at the end of the dump and took most of the turn-off charge. A PMOS beside the dump NMOS cancels it only at one corner. With a 4 um NMOS and an 8 um PMOS the plate ended -0.08 mV from X at tt but +0.92 mV at ss_cold and -0.83 mV at ff_hot, and the charge errors read +0.07 and -0.36 % at tt, -0.65 and +0.44 % at ss_cold and +0.63 and -1.06 % at ff_hot (uncommitted, before the port correction of note 62). Moving the 6.5 kOhm resistor to the plate side shrank the NMOS's share, and a 2 um NMOS with a 1 um and a 4 um PMOS gave -0.90 to -0.70 mV and +0.84 to +1.91 mV over the three corners. With a 2.2 um PMOS (commit 5a228b9, dump bench of commit fd14577) the charge errors read +0.03 and -0.17 % at tt, +0.12 and -0.24 % at ss_cold and 0.00 and -0.15 % at ff_hot, with the plate ending within 0.03, 0.21 and 0.38 mV of X. This misses the 0.1 % target in the down events at every corner, after the three attempts of notes 63 and 66. Part of the remainder is the same in both polarities (-0.06 to -0.08 %), and part follows the PMOS's channel, which is off at ss and -40 C and on at ff and 105 C, so no single width cancels the NMOS's charge at every corner. A compensation that tracks the NMOS, or a dump gate whose charge does not reach the plate, is needed. This is still open.
+67. In the first dump drive the gate and the kick of each boost were timed by two inverters, which the kick inverter's load on CB made too short. At ss_cold the dump gate began to fall before the kick, and the rail of the boost fell to 0.99 V, 90 mV below VDD, which forward biased the precharge PMOS's VDD diffusion (uncommitted, dump bench). Four stages hold the order, but the rails still dip 73, 85 and 116 mV below VDD for a few hundred ps at ss_cold, tt and ff_hot, and the switch gates undershoot VSS by 52, 35 and 20 mV as their pull-downs open (dump bench of commit 147e56c on the cells of commit 5a228b9). The dips come at the rising edge, where the gate draws its charge from the rail faster than the precharge switch refills it. A drive that raises the gate through a weak 0.5/0.5 um PMOS while the precharge switch, now timed by its own gate, stays closed until the gate is up, lets the kick fall over a few ns with that switch closed, and holds each gate at VSS until it has risen, cut the dips to 30 mV and the undershoot to 33 to 38 mV with charge errors of +0.05 and -0.14 %, +0.16 and -0.23 % and +0.12 and -0.15 % at tt, ss_cold and ff_hot (dump bench, uncommitted). It was not committed, because it raised the dump rail to 1.593 V at ff_hot, 7 mV under the kit's limit, and moved the freeze step to -0.4 to -0.7 mV. Neither junction carries a measurable current, but both are forward biased. This is still open.
+68. The first repeat flag (commit 101c050) was set when the dump timer ended with a comparator still tripped, and REP followed the flag and the dump phase. The timer node is reset hard once the latch clears, so its inverter rose again while the dump phase was still high, and at tt and ff_hot REP gave a sub-ns pulse at the end of every dump of the burst run (dump bench, 15 mV input). The flag is now set only after the dump phase has fallen, while the track timer still runs, so REP rises with the dump gate of a repeated dump and falls with it. The burst run of commit fd14577 then reads one clean pulse for each repeated dump at tt, ss_cold and ff_hot. A comparator that trips within about 12 ns of the end of INIT also flags the first dump, which takes an input of roughly forty times full scale.
+69. At ff_hot the down ramp ends at VTH_LO, about 0.22 V, where M1 is close to triode, and X rises 12 mV while VINT falls 70 mV before a down event (dump bench, commit 5a228b9). After the event the down ramp runs 22 % faster for several hundred ns. This belongs to the integrator's headroom and is not yet looked at.
+70. With the switches of commit 5a228b9, sensitivity at ss, -40 C and 1.08 V reads 1.45 % against 7.73 % before, and 0.17 % at -40 C and 1.32 V, 2.20 % at 105 C and 1.08 V and 3.34 % at 105 C and 1.32 V (sensitivity bench at ss_cold). The row still misses at 105 C and 1.32 V, which the switches did not move (notes 24, 47 and 48).
+71. X moves by 29 to 30 mV at ss_cold, 49 to 51 mV at tt and 69 mV at ff_hot during each dump (dump bench, commit fd14577). The 6.5 kOhm resistor sets an exponential dump whose first current, 29 uA at tt, is about nine times the mean, and a larger resistor would leave residue at ss_cold within the 80 ns dump. Holding X within about 10 mV needs a dump current shaped toward a constant, for example a gate ramped over the first half of the dump. This is still open.
+72. The kit's model file limits every terminal pair of sg13_lv_nmos and sg13_lv_pmos (VGS, VGD, VGB, VDS, VDB and VSB) to 1.6 V. A boost of a whole supply, as in a classic bootstrapped switch, would put the gates near 2.5 V at 1.32 V, so each boost is a capacitive kick of 0.18 to 0.19 VDD from CB against CL and the rail's parasitics. The rails peak at 1.29, 1.43 and 1.56 V at ss_cold, tt and ff_hot (dump bench, commit fd14577), which leaves 40 mV at 1.32 V. The kick ratio is set by two MIM capacitors and holds over the capacitor corners, but a larger CB would cross the limit at 1.32 V.
+
+73. With the boosted switches of commit 5a228b9 the noise deck's operating point failed at tt, with NaN at IREF after gmin and source stepping, because each boost rail and kick node of bb_resetcap is held at DC only by MIM capacitors and closed switches. The deck now shunts every node with 10 GOhm, as the whole-channel transient decks do, and reads 2.874, 2.888 and 2.870 uVrms at tt, ss_cold and ff_hot (commit 147e56c), against 2.87, 2.89 and 2.87 uVrms before the change of cells. The stability deck, which drives bb_resetcap's phases with sources, solved at tt without it (83.7 degrees).
+
+74. The window stores are placed by a passive precharge and not by a loop, because the threshold block's outputs are weak. An AC injection into the window bench's operating point at tt (commit 7b58fe8) reads 24 kOhm at VZERO and 145 kOhm at VTH_HI. Any loop that moves a window store while its capacitor's bottom plate sits on one of those nodes draws C_w times the store's slope through that impedance, and the plate node settles back only after the loop has stopped: a ramp of 0.1 mV/ns on 5 pF is 0.5 uA, 12 mV at VZERO and 72 mV at VTH_HI, and even a 1 nA bang-bang pump is 0.15 mV at VTH_HI. So each store is precharged to X with its plate on the node that it leaves at the end of PRE, and the comparator offset is removed by a separate correction pair on its own store, which returns its ramp current to VSS.
+
+75. In the first correction scheme each comparator auto-zeroed at the common mode of X, with its VINT-side input on X and the window store on X, and the window step came after. Over six seeds at tt on the cells alone (scratch copy of the hold bench, cells of commit f85fc0d with the Kelvin input on X) the residual offsets reached -1.89 mV in the n cell, about 3 % of the 65 mV that the correction store carried. The correction pair injects a fixed current into the first stage, and the input pair turns it into a voltage through a transconductance that changes with the common mode, which moves by V_q between auto-zero and decision. The comparators now auto-zero at their trip level: after PRE the VINT-side input is shorted to the stepped window store, so both inputs sit at X + V_q (n cell) or X - V_q (p cell). This also gives the p cell its operating headroom during the auto-zero.
+
+76. With one coarse ramp of about 70 uV/ns on the correction store, stopped by the comparator itself, the centring bench read 0.106 mV at tt and -0.196 to +0.437 mV over 30 seeds at tt, with a sigma of 0.166 mV and eight seeds outside 0.2 mV (commit f85fc0d). The p cell's threshold spread most, from -0.50 to -0.99 mV below V_q. The ramp reaches the input through the correction pair's transconductance, which depends on where the pair sits on its tanh, so each seed stopped at its own input slope and carried its own decision overdrive, slope times delay. On the cells alone a ramp four times slower brought six seeds within -0.10 to +0.18 mV where the fast ramp gave up to 1.38 mV, but a slow ramp over the whole range does not fit into INIT. The ramp now runs coarse until the first trip, steps back about 6 mV on the store, and runs fine at 1/28 of the coarse slope until the second trip.
+
+77. The correction pair first sank 6 uA from the p cell's NMOS load diodes, which carry 3.1 uA each, and the cell's later stages then never switched, even with 187 mV across its inputs. Two PMOS sources of 3 uA now return that current to the loads. In the same rework the fine-ramp latch was first named Q, which is also the comparator's current-comparison node, and shorted the two.
+
+78. With the coarse and fine ramps, a 6 mV step back and a blanking delay of about 50 ns before the fine ramp's latch can be set, the centring bench read -0.058 mV at tt and -0.225 to +4.85 mV over 30 seeds at tt, 27 of them within 0.2 mV and most between -0.15 and +0.02 mV (commit 7b58fe8, bench with a 5 ns step limit). In the worst seed (sample 4) the n cell's correction store ended 4.5 mV short.
+
+79. In that seed a larger step back did not help: after the coarse trip the n cell stayed tripped with its correction store stepped back by 9, 15 and 30 mV, so the fine ramp never ran and the residual grew with the step (+4.5, +10.4 and +21.7 mV on the centring bench, netlists of commit 8298f65 with CB and MPF resized). The cell untrips once its input returns to VINT, so in this seed the auto-zero state has a hysteresis of more than 30 mV at the correction store, whose level sits 27 mV above its twin. The correction pair's drains sit on the first-stage loads, which swing by about half a volt at a decision, so cascoded drains are the first suspect. This is still open.
+
+80. A latch armed only once the output had been low after PRE, in place of the blanking delay, gave 26 of 30 seeds within 0.2 mV at tt (-0.168 to +0.034 mV), but three p-cell seeds ended 3 to 25 mV off and one gave no down event (commit 8298f65). The p cell arms from its gain node R, which is not a rail-to-rail logic level, and the failures were not traced further. The blanking delay of commit 7b58fe8 is kept.
+
+81. The window stores leak far faster than a conversion lasts at ff_hot. Over a 1 ms hold after INIT the upper threshold rose by 1.73 mV and the lower one fell by 7.38 mV, so the asymmetry moved by 9.1 mV and held within 0.05 mV for only 6.8 us (centring hold bench, ff_hot, nominal, commit c8bed4a); at tt the figures are -0.06 and -0.62 mV and 81 us. The p store sits near 0.2 V at 105 C and draws about 37 pA: of which about 7 pA is gate current of its 4 um PMOS input; the rest flows through the switches on the store (the precharge gate and the gate that shorts the inputs during AZ, which holds up to V_q when off), and the shares were not separated. The stores need long or stacked switches whose inner node follows the store, and an NMOS or thick-oxide device on the p store. This is still open.
+82. With the auto-zeroed comparators and the boosted reset switches together, the channel draws 240.21 uA at tt against the specification's 240 uA (current bench on merge commit 5024866), 18 uA more than the corners landing. Each block alone was measured under the limit in its own branch (239.56 uA with the comparators and the old reset block), so the sum was first seen after the merge. The unused lower threshold stack is the first current to remove. This is still open.
+83. Linearity at ff_hot reads 1.38 % against 0.485 % before the window centring, while tt improved from 0.883 % to 0.284 % (sign-off run of commit fa2f383). The window reads +0.38 mV on nominal devices at ff_hot and its stores droop by up to 7.4 mV a millisecond there (note 81), but no run has yet separated the two. This is still open.
+84. The first over-range record with three inputs a corner more (the bursts) stopped at the sign-off's 30-minute limit at both corners, because six conversions of 10 to 16 minutes ran two at a time. The bench now runs three at a time and may take 60 minutes a corner. No complete record has been made since.
+85. The dump bench and the centring bench were written in two branches, each against the other's old ports, so after the merge the dump bench drove the comparators without their precharge and auto-zero phases and the centring bench's channel lacked REP. The dump bench now gives the comparators their INIT phases as the conversion control does (its runs end 3.7 us later), and the centring bench carries REP.

@@ -267,3 +267,138 @@ limit).
      - CMRR at ff_hot was 61.8 dB, from the trim legs' leakage.
      - Longer bit switches, wider on the upper bits (design note 8).
      - cmrr, CI run of 6d09e4a: 83.5 dB worst over 30 seeds at ff_hot; with the bias of F3 and a 200 us transient operating point (design note 43), commit 19ed00b: 83.65 dB worst over 30 seeds at ff_hot
+
+1.5 Findings of the corners review
+----------------------------------
+
+The corners landing was reviewed on its schematic at tt with fixed mismatch seeds.
+The table lists its four findings and the five faults that the plan's own reading of
+the window centring found (DR12 to DR16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R5
+     - The comparators' input offsets have sigmas of 9.3 and 10.1 mV over 20 seeds, V_q+ - V_q- 5.2 mV and V_zero - X 3.4 mV over 12, and linearity over 4 seeds read 4.46 %, 30.5 % and 4.42 % against 0.883 % on nominal devices.
+     - high
+     - Each comparator auto-zeros against its own threshold during INIT, sensing X, and both thresholds come from one V_q.
+     - centring bench over 30 seeds (commits 7e455bc and c8bed4a): centred seeds within -0.17 to +0.16 mV at tt and ss_cold, but 3 and 6 of 30 miss with seed 4 at +4.84 and +4.59 mV; linearity at tt 0.284 % on nominal devices (merge commit 5024866); open (window row)
+   * - R6
+     - At ss, -40 C and 1.08 V the dump leaves about 8 % of V_q on C_r, so sensitivity reads 7.73 % and linearity 8.47 % at ss_cold.
+     - high
+     - Dump and track gates that keep their resistance at every corner with every junction reverse biased, and bb_phase split off from bb_resetcap.
+     - dump bench (cells of commit 5a228b9): residue 0.04 to 0.10 % of the step, charge per event +0.03 to +0.12 % up and -0.15 to -0.24 % down; sensitivity at ss, -40 C and 1.08 V 1.45 % (design note 70); open (dump_charge_up, dump_charge_down)
+   * - R7
+     - At +-5 and +-10 mV COUNT reads +-133 to +-152 in 256 clock periods with OVF low.
+     - high
+     - OVF also rises when the count passes the window's full scale and when bb_phase repeats a dump.
+     - logic cases (32 counts in range, 33 flagged, a burst past full scale and back flagged, a 15 ns REP flagged); make overrange on commit a1e344d: +-5 mV at ss_cold and -5 mV at ff_hot ended with OVF set, the other runs stopped at the time limit (overload_ovf)
+   * - R8
+     - One linearity run under mismatch stopped with a time step too small, so the step settings of design note 44 hold on nominal devices only.
+     - medium
+     - The step settings are judged over mismatch seeds as well as over perturbed inputs.
+     - linearity_seeds row over seeds 1 to 3 at tt in the sign-off run
+   * - DR12
+     - An auto-zero against VINT stores I_eff R_on (0.37 mV at full scale through 1 kOhm, about 3 mV at ss_cold) as zero.
+     - high
+     - The auto-zero senses X through a Kelvin input.
+     - each comparator's VINT-side input is shorted to its store during AZ, so it decides against X through its own store (doc/centring.rst); the linearity case with INIT at +1 and -1 mV is not run
+   * - DR13
+     - Each INIT freezes sqrt(kT/C) on every stored level for a whole conversion, 91 uV on 0.5 pF.
+     - medium
+     - Stores of about 5 pF or more, and a sampled-noise term in the asymmetry split.
+     - doc/centring.rst states about 0.05 mV per cell and 0.07 mV of sigma between the thresholds at 105 C, above the 0.03 mV share; open (window_centring)
+   * - DR14
+     - Continuous conversion never repeats INIT, so stored levels are held without bound and drift with temperature and leakage.
+     - high
+     - bb_control repeats INIT in continuous conversion before the hold since the last one exceeds HOLD_CYC clock periods, and marks the window after it with FRESH.
+     - logic cases in tests/cases/bb_control_tb.sv (INIT before every fourth window with a hold of 1024 periods at 256 periods a window); centring hold bench at ff_hot: a hold of 6.8 us to 0.05 mV, far below the 1 ms of HOLD_CYC; open (window_centring)
+   * - DR15
+     - +20 mV for 10 us then 0 V delivers the charge of 410 counts in a 62.5 us window, but the loop fires about 82 events, under the window's full scale of 128, with OVF clear.
+     - high
+     - bb_phase flags every repeated dump on REP, which toggles a flip-flop in bb_control, so OVF latches on any repeat in the window whatever the pulse width.
+     - logic cases (a 15 ns REP pulse with the count in range sets OVF); dump bench burst at 15 mV: one clean REP pulse for each repeated dump at tt, ss_cold and ff_hot (commit fd14577); the over-range burst records are built but not yet run to the end
+   * - DR16
+     - A V_q capacitor on X sets its threshold at V_q C_q / (C_q + C_p), and the NMOS and PMOS reference nodes differ by about 2 fF, 0.36 mV on 1 pF.
+     - high
+     - Each comparator cell holds its own window capacitor, switches and balancing element.
+     - the store's bottom plate is on a driven threshold node and no MOS dummy sits on the store (doc/centring.rst); ff_hot reads +0.38 mV on nominal devices, cause not found
+
+1.6 Review of the centring change
+---------------------------------
+
+Before the window centring, the new reset switches and the wider over-range rule were
+built, the changed plan and its circuit choices were read by one reviewer with only the
+specification and the changed plan. The reviewer worked by hand with numbers from the
+kit's model and mismatch files and simulated nothing. The table lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - The window row allows 0.2 mV, but at ss, -40 C (V_q 139 mV) a seed at 0.19 mV, with the other terms of the split, takes linearity to 0.538 % while the same seed passes at tt.
+     - high
+     - The row keeps the bound of 0.2 mV, and linearity over seeds is to be run at ss_cold as well as at tt.
+     - linearity over seeds runs at tt only (linearity_seeds); the run at ss_cold is not built
+   * - R10
+     - A p cell that auto-zeros at a common mode of X keeps 0.395 V for a PMOS pair and its tail at ss, -40 C and 1.08 V with X at 0.685 V, so its tail leaves saturation.
+     - high
+     - A complementary input or an auto-zero at the trip common mode.
+     - both cells auto-zero at their trip level (design note 75); the 1.08 V runs with X forced to its limits are not run
+   * - R11
+     - A linear loop closed at a node of gain 20 keeps about 0.28 mV of that node's offset, and a charge pump stops anywhere inside its ripple and any hysteresis.
+     - high
+     - A coarse then fine pump, or a single-slope stop in the direction of operation.
+     - coarse then fine single-slope correction (design notes 76 to 80); the run with offsets forced to 4.5 sigma is not made, and seed 4 shows the loop stopping short
+   * - R12
+     - MOS dummies on the stored node sit in different bias states in the two cells and move with V_q; their charge must match within about 0.15 fC.
+     - medium
+     - Parasitics tied to the bottom plate and cascoded input drains in place of MOS dummies.
+     - no MOS dummy on the store; the input drains are not cascoded
+   * - R13
+     - Gate tunnelling at ff and 105 C, about 1.8 pA/um for PMOS, droops a 2 um PMOS gate on 5 pF by 0.74 mV a millisecond.
+     - medium
+     - NMOS or thick-oxide devices on every stored node, and a hold bound from the measured droop.
+     - open: the p cell's store sits on a PMOS gate, droop at ff_hot +1.73 and -7.38 mV over 1 ms (design note 81)
+   * - R14
+     - The sampled noise of both cells, sqrt(2 kT / 5 pF), is 36 to 46 uV, above a 0.03 mV share at one sigma, and no transient row shows it.
+     - medium
+     - The term is stated for each store size and drawn at each INIT by the model.
+     - stated in doc/centring.rst; the model that draws it is not built
+   * - R15
+     - If the loop stops, G1 and the plates switch and the latches are released on one edge, a comparator still tripped for 1 to 2 ns latches a false event, one count with no charge.
+     - medium
+     - The loop stops, then G1 and the plates switch, then INIT releases the latches at least two clock periods later.
+     - bb_control drops AZ two clock periods before INIT (cosim smoke test: AZ 62, PRE 16 and INIT 64 periods)
+   * - R16
+     - A bootstrapped NMOS dump gate reaches 2.14 V above the substrate at ss, -40 C and 1.32 V, against a gate-to-bulk limit of 1.6 V.
+     - medium
+     - Every gate within the kit's limits against source, drain and bulk.
+     - dump_boost row: boost peaks of 1.43, 1.29 and 1.56 V at tt, ss_cold and ff_hot against 1.6 V (dump bench, commit fd14577)
+   * - R17
+     - Charge per event within 0.1 % in each polarity accepts +0.1 % up and -0.1 % down, 0.2 % of asymmetry.
+     - medium
+     - The dump bench prints the difference between the up and down charge as well.
+     - dump_charge_up and dump_charge_down rows; the up and down figures differ by 0.20, 0.36 and 0.15 % at tt, ss_cold and ff_hot; open
+   * - R18
+     - At 1 ms, +1 mV counts 2048, past +2047, so OVF rises at full scale, and a gain 3 % high sets it at 0.971 mV. A 60 ns REP can fall between two 61 ns clock edges.
+     - medium
+     - OVF keeps the count's own rule (the window's full scale, and the 12-bit range at 1 ms), because a count past it cannot be read as a value of the range. REP toggles a flip-flop that it clocks itself, so no pulse is missed.
+     - logic cases (32 counts in range, 33 flagged, a burst past full scale and back flagged, a 15 ns REP flagged)
+   * - R19
+     - Slow ramps over the whole V_q cost about 5 core-minutes a seed, 440 core-minutes for 90 runs.
+     - medium
+     - Fast approach to each threshold and a slow ramp over its last few millivolts.
+     - the centring bench approaches each threshold fast and crosses it at about 20 uV/ns, about 70 s a run at tt

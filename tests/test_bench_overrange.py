@@ -36,7 +36,7 @@ def dumps(starts_s, length_s, polarity=1, residue_v=0.0, stop_s=4e-6, step_s=0.5
         gate[time < 50e-9] = VDD_V
     quiet = np.zeros_like(time)
     up, down = (events, quiet) if polarity > 0 else (quiet, events)
-    return {"time": time, "v(ev_up)": up, "v(ev_dn)": down, "v(xdut.xrst.dmp)": gate,
+    return {"time": time, "v(ev_up)": up, "v(ev_dn)": down, "v(xdut.dmp)": gate,
             "v(xdut.xrst.a)": plate, "v(xdut.x)": np.full_like(time, X_V)}
 
 
@@ -54,14 +54,14 @@ STARTS = [0.5e-6, 1.0e-6, 1.5e-6]
 
 def test_dump_edges_and_lengths():
     starts, ends = overrange.dump_edges(dumps(STARTS, 80e-9)["time"],
-                                        dumps(STARTS, 80e-9)["v(xdut.xrst.dmp)"], VDD_V)
+                                        dumps(STARTS, 80e-9)["v(xdut.dmp)"], VDD_V)
     assert starts == pytest.approx(STARTS, abs=1e-9)
     assert ends - starts == pytest.approx([80e-9] * 3, abs=1e-9)
 
 
 def test_dump_high_at_start_is_dropped():
     table = dumps(STARTS, 80e-9, high_at_zero=True)
-    starts, ends = overrange.dump_edges(table["time"], table["v(xdut.xrst.dmp)"], VDD_V)
+    starts, ends = overrange.dump_edges(table["time"], table["v(xdut.dmp)"], VDD_V)
     assert starts.size == 3 and ends[0] > starts[0]
 
 

@@ -25,7 +25,7 @@ def run(ends_s, offsets_v, length_s=80e-9, stop_s=6e-6, step_s=0.5e-9):
     for end, offset in zip(ends_s, offsets_v):
         gate[(time >= end - length_s) & (time < end)] = VDD_V
         x[time >= end - length_s / 2] = 0.5 - offset
-    return {"time": time, "v(xdut.xrst.dmp)": gate, "v(xdut.vzero)": np.full_like(time, 0.5),
+    return {"time": time, "v(xdut.dmp)": gate, "v(xdut.vzero)": np.full_like(time, 0.5),
             "v(xdut.x)": x}
 
 
@@ -70,6 +70,6 @@ def test_missing_column_fails():
 
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / "release.dat"
-    path.write_text("time v(xdut.xrst.dmp) v(xdut.vzero) v(xdut.x)\n0 0 0.5 0.5\n1e-9 0 0.5x 0.5\n")
+    path.write_text("time v(xdut.dmp) v(xdut.vzero) v(xdut.x)\n0 0 0.5 0.5\n1e-9 0 0.5x 0.5\n")
     with pytest.raises(ValueError):
         release.read_table(path)

@@ -262,7 +262,7 @@ def command_set(base, name, bench, runs, log_lines):
 
 def test_overrange_needs_every_input():
     names = records.needed_figures("overrange")
-    assert "ovf_pos5" in names and "residue_neg10" in names and len(names) == 36
+    assert "ovf_pos5" in names and "residue_burst_neg" in names and len(names) == 54
     assert records.needed_figures("release")[0] == "releases_full"
 
 
@@ -277,8 +277,8 @@ def test_overrange_and_release_sections(tmp_path):
     overrange = command_set(tmp_path, "overrange", "overrange",
                             {"ss_cold": overrange_figures(odd=(0, 0.07)),
                              "ff_hot": overrange_figures()},
-                            ["overrange ss_cold: ovf_pos5=1, ovf_neg5=1 and 34 more",
-                             "overrange ff_hot: ovf_pos5=1, ovf_neg5=1 and 34 more"])
+                            ["overrange ss_cold: ovf_pos5=1, ovf_neg5=1 and 52 more",
+                             "overrange ff_hot: ovf_pos5=1, ovf_neg5=1 and 52 more"])
     release = command_set(tmp_path, "release", "release", {"tt": release_figures(-0.02, 0.05)},
                           ["release tt: releases_full=12 and 7 more"])
     overrange_runs = records.run_set(overrange, "overrange", "ss_cold,ff_hot")
@@ -291,11 +291,11 @@ def test_overrange_and_release_sections(tmp_path):
                             overrange_runs, release_runs, ("5678def", None))
     lines = text.splitlines()
     ss_cold = [line for line in lines if line.startswith("ss_cold ")]
-    assert len(ss_cold) == 4
+    assert len(ss_cold) == 6
     assert sum(line.endswith("fail (OVF low, residue)") for line in ss_cold) == 1
-    assert sum(line.endswith("pass") for line in ss_cold) == 3
+    assert sum(line.endswith("pass") for line in ss_cold) == 5
     assert [line for line in ss_cold if " -10 " in line][0].split()[2] == "low"
-    assert sum(line.startswith("ff_hot ") and line.endswith("pass") for line in lines) == 4
+    assert sum(line.startswith("ff_hot ") and line.endswith("pass") for line in lines) == 6
     release_rows = [line for line in lines if line.startswith("tt ")]
     assert len(release_rows) == 2 and all(line.endswith("fail (V_zero - X)") for line in release_rows)
     assert "The runs use the netlists of commit 5678def." in text

@@ -21,16 +21,16 @@ cosim_smoke: bb_control alone in d_cosim, fed by ideal sources
 .model bb_ctl_cosim d_cosim    simulation="$ROOT/build/logic/bb_control.so" delay=100p
 .model bb_dac_out   dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=100p t_fall=100p
 
-a_in  [clk rst_n start cont tsel1 tsel0 ev_up ev_dn]
-+     [d_clk d_rst_n d_start d_cont d_tsel1 d_tsel0 d_ev_up d_ev_dn] bb_adc_in
+a_in  [clk rst_n start cont tsel1 tsel0 ev_up ev_dn rep]
++     [d_clk d_rst_n d_start d_cont d_tsel1 d_tsel0 d_ev_up d_ev_dn d_rep] bb_adc_in
 
 * Both vectors most significant bit first, as in bb_control_cosim.sv
-a_ctl [d_clk d_rst_n d_start d_cont d_tsel1 d_tsel0 d_ev_up d_ev_dn]
-+     [d_init d_busy d_done d_ovf d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
+a_ctl [d_clk d_rst_n d_start d_cont d_tsel1 d_tsel0 d_ev_up d_ev_dn d_rep]
++     [d_init d_az d_pre d_busy d_done d_ovf d_fresh d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
 +     bb_ctl_cosim
 
-a_out [d_init d_busy d_done d_ovf d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
-+     [init busy done ovf q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] bb_dac_out
+a_out [d_init d_az d_pre d_busy d_done d_ovf d_fresh d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
++     [init az pre busy done ovf fresh q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] bb_dac_out
 
 * Signed COUNT
 b_count count 0 v = -2048*u(v(q11)-0.6) + 1024*u(v(q10)-0.6) + 512*u(v(q9)-0.6)
@@ -46,6 +46,7 @@ v_rst   rst_n 0 pwl(0 0 200n 0 201n {vdd})
 v_tsel1 tsel1 0 {vdd}
 v_tsel0 tsel0 0 {vdd}
 v_cont  cont  0 0
+v_rep   rep   0 0
 v_start start 0 pwl(0 0 300n 0 301n {vdd} 450n {vdd} 451n 0
 +                   21000n 0 21001n {vdd} 21150n {vdd} 21151n 0)
 
@@ -104,6 +105,12 @@ meas tran init_done_w trig v(init) val=0.6 fall=1 td=300n targ v(done) val=0.6 r
 let init_cycles = init_w / tclk
 let busy_cycles = busy_w / tclk
 let init_to_done_cycles = init_done_w / tclk
+meas tran az_w trig v(az) val=0.6 rise=1 td=300n targ v(az) val=0.6 fall=1 td=300n
+meas tran pre_w trig v(pre) val=0.6 rise=1 td=300n targ v(pre) val=0.6 fall=1 td=300n
+meas tran az_lead_w trig v(az) val=0.6 fall=1 td=300n targ v(init) val=0.6 fall=1 td=300n
+let az_cycles = az_w / tclk
+let pre_cycles = pre_w / tclk
+let az_lead_cycles = az_lead_w / tclk
 
 * First result, 30 ns after DONE
 meas tran t_done1 when v(done)=0.6 rise=1
@@ -113,10 +120,12 @@ meas tran done1_v find v(done) at=$&t_s1
 meas tran busy1_v find v(busy) at=$&t_s1
 meas tran init1_v find v(init) at=$&t_s1
 meas tran ovf1_v find v(ovf) at=$&t_s1
+meas tran fresh1_v find v(fresh) at=$&t_s1
 let done1 = done1_v gt 0.6
 let busy1 = busy1_v gt 0.6
 let init1 = init1_v gt 0.6
 let ovf1 = ovf1_v gt 0.6
+let fresh1 = fresh1_v gt 0.6
 
 * Result held, then cleared by the second START
 meas tran count1_held find v(count) at=20990n
@@ -138,8 +147,8 @@ let done2 = done2_v gt 0.6
 
 echo "---- cosim_smoke results ----"
 print init_in_reset busy_in_reset done_in_reset
-print init_cycles busy_cycles init_to_done_cycles
-print t_done1 count1 done1 busy1 init1 ovf1 count1_held
+print init_cycles busy_cycles init_to_done_cycles az_cycles pre_cycles az_lead_cycles
+print t_done1 count1 done1 busy1 init1 ovf1 fresh1 count1_held
 print done_at_start2 busy_at_start2 init_at_start2
 print t_done2 count2 ovf2 done2
 .endc

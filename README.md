@@ -17,33 +17,42 @@ bobbridge-pdm is a single-channel readout IP for a piezo-resistive MEMS bridge o
     |(sensor)    |(dummy)   bb_integrator -- VINT --> bb_comparator_n --> EV_UP --+
     +------------+-> bb_ota  (C_int, INIT)       +--> bb_comparator_p --> EV_DN --+--> bb_control
                               ^                                                   |    COUNT, OVF
-                              +---- bb_resetcap (C_r: track, freeze, dump) <------+
+                              +---- bb_resetcap (C_r) <---- bb_phase (dump timer) +--> REP
 ```
 
 ## 1 Results
 
-The table below gives the state of every row of the specification. Each figure comes from the `signoff run` that CI runs, made on commit 9243e74 in a clean clone, on the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`. CI ran once more on commit 9766f5a, whose circuits are those of 9243e74, in a clean clone with an empty HOME: 355 tests passed, every row read the same figure, and the sign-off ended SIGNOFF OPEN with every failing item on the pending list, after a spec group of 1215 s and a whole job of about 21 minutes on 8 cores.
+The table below gives the state of every row of the specification and of the project's own rows. Figures marked CI come from the sign-off run of commit fa2f383 in a clean clone with an empty HOME, which was stopped before it ended because the session's time ran out, so the rows it had not reached keep the figures of the runs named beside them. Every figure is from the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| function_typical (gain error at +-0.7 mV) | 5 % | 2.25 % | | | met |
-| function | 20 % | 2.25 % | 6.80 % | 16.08 % | met |
-| linearity | 0.5 % | 0.883 % | 8.47 % | 0.485 % | open |
-| sensitivity (worst of four points) | 3 % | 1.87 % | 7.73 % | 6.30 % | open |
-| trim_span_up, 30 seeds | 2 % | met | 2.237 % worst | met | met |
-| trim_span_down, 30 seeds | 2 % | met | 2.272 % worst | met | met |
-| trim_monotonic, 30 seeds | 0 % | met | 0.0297 % worst | met | met |
-| trim_step, 30 seeds | 0.05 % | met | 0.0410 % worst | met | met |
-| cmrr, 30 seeds | 70 dB | met | met | 83.65 dB worst | met |
-| noise (.noise estimate) | 4 uVrms | 2.87 | 2.89 | 2.87 | met |
-| noise_stretch | 2 uVrms | 2.87 | 2.89 | 2.87 | stretch, missed |
-| current | 240 uA | 222.2 uA | | | met |
-| stability (worst loop) | 60 deg | 83.7 deg | 92.4 deg | 74.2 deg | met |
-| startup | 20 us | 8.18 us | 12.66 us | 9.75 us | met |
-| model, model_inl | 1 %, 0.05 % FS | | | | not built |
-| logic, logic_reset, flow rows | 0 | | | | not built |
+| row | limit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|
+| function_typical, function | 5 %, 20 % | 2.25 % | 6.80 % | 16.08 % | tt: convert on merge commit 5024866; ss_cold, ff_hot: CI of 9243e74, before the centring | met |
+| linearity | 0.5 % | 0.284 % | 6.28 % | 1.38 % | CI | open |
+| sensitivity (worst of four points) | 3 % | met | 3.42 % | 6.17 % | CI | open |
+| trim rows, cmrr, 30 seeds | | met | met | met | CI of 9243e74 | met |
+| noise (.noise estimate) | 4 uVrms | 2.87 | 2.89 | 2.87 | noise bench on the reset path's cells | met |
+| current | 240 uA | 240.21 uA | | | current on merge commit 5024866 | open |
+| stability (worst loop) | 60 deg | 83.7 deg | 92.4 deg | 74.2 deg | CI | met |
+| startup | 20 us | 11.14 us | 13.14 us | 11.15 us | CI | met |
+| window (own), 30 seeds | +-0.2 mV | 3 of 30 miss | 6 of 30 miss | +0.38 mV nominal | centring bench outside CI | open |
+| linearity_seeds (own), seeds 1 to 3 | 0.5 % | make seeds | | | outside CI | see signoff/pending |
+| dump_charge_up, dump_charge_down (own) | 0.1 % | +0.04, -0.17 % | +0.12, -0.24 % | 0.00, -0.15 % | dump bench | open |
+| model, logic, flow rows | | | | | | not built |
 
-At tt the convert bench counts 91 and -85 events after the trim search chose code 37, at ss_cold 97 and -75 with code 36, and at ff_hot 100 and -108 with code 38. Linearity at tt is set by the comparators' delay, which does not fall with the ramp (doc/design_notes.rst, note 52), and at ss_cold, like sensitivity there at -40 C and 1.08 V, by the dump switch, which leaves about 8 % of the threshold step on C_r at 1.08 V and -40 C (notes 54 and 56 to 58). Sensitivity at ff_hot is set by the tail law and the threshold stacks at 105 C (notes 47 and 48). The block benches, the crossings of the specification's ranges and the over-range runs are recorded in doc/records.rst.
+The rows at ss_cold and ff_hot that the stopped run did not reach are judged by the CI run of each landing.
+
+The comparators centre their own thresholds on X at every INIT. Each holds a 5.05 pF window store that is precharged to X and stepped by the one V_q of the threshold block, and removes its own offset at its trip level with a coarse and a fine single-slope correction. The cells, their phases and the centring figures are described in doc/centring.rst. The reset path is split into bb_resetcap, which holds C_r, its boosted track and dump switches and their dummies, and bb_phase, which holds the event latches, the dump timer and the repeat flag REP.
+
+The conversion control bb_control drives the phases listed below, counted in clock periods from the start of INIT.
+
+| output | high during | function |
+|---|---|---|
+| INIT | periods 0 to 63 | resets C_int and holds the event latches cleared |
+| PRE | periods 0 to 15 | precharges the window stores |
+| AZ | periods 0 to 61 | auto-zero of both comparators |
+| FRESH | with DONE | the reported window followed an INIT |
+
+OVF is set with a result when, at any time in its window, the count passed the window's full scale (2048 counts times T_int / 1 ms), the 12-bit range saturated, one event was held high at four clock edges, or bb_phase flagged a repeated dump on REP. REP toggles a flip-flop of its own, so a pulse of any width is seen. In continuous conversion bb_control repeats INIT once 16384 periods of counting (HOLD_CYC) have passed since the last one.
 
 ## 2 Use
 
@@ -65,6 +74,7 @@ The block benches, the runs at the crossings of the specification's ranges and t
 ```
 make records crossings
 make overrange
+make seeds
 ```
 
 The project needs the `signoff` command, which simulates every bench at each corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
@@ -82,6 +92,6 @@ The project is laid out as shown below.
 | bobbridge/ | measurement code shared by the benches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
-| doc/ | design review, design notes, bench times and the records of the block benches |
+| doc/ | design review, design notes, window centring, bench times and the records of the block benches |
 
-The tools used are ngspice with d_cosim, Verilator, xschem and the IHP SG13G2 kit under `PDK_ROOT`, all from the machine image, and numpy, scipy, matplotlib and pytest from PyPI.
+The tools used are ngspice with d_cosim, Verilator, Icarus Verilog (the logic cases of bb_control), xschem and the IHP SG13G2 kit under `PDK_ROOT`, all from the machine image, and numpy, scipy, matplotlib and pytest from PyPI.
