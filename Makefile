@@ -154,3 +154,28 @@ seeds: all
 	-signoff sim benches/seeds.toml linearity --corner tt --samples 3 -j 3 \
 	    --out $(SEEDS_DIR) >$(SEEDS_DIR).log 2>&1
 	@tail -n 3 $(SEEDS_DIR).log
+
+# ----------------------------------------------------------------------------
+# The window over 30 seeds and the dump bench, outside CI for their cost
+# ----------------------------------------------------------------------------
+
+CENTRING_DIR := $(RECORDS_DIR)/centring
+DUMP_DIR     := $(RECORDS_DIR)/dump
+
+.PHONY: centring dump
+
+# 30 seeds at three corners, about six processor-hours
+centring: all
+	@mkdir -p $(RECORDS_DIR)
+	@$(RECORD_COMMIT) >$(CENTRING_DIR).commit
+	-signoff sim benches/seeds.toml centring --corner tt,ss_cold,ff_hot \
+	    --out $(CENTRING_DIR) >$(CENTRING_DIR).log 2>&1
+	@tail -n 5 $(CENTRING_DIR).log
+
+# one run a corner, about 18 processor-minutes each
+dump: all
+	@mkdir -p $(RECORDS_DIR)
+	@$(RECORD_COMMIT) >$(DUMP_DIR).commit
+	-signoff sim $(RECORDS_CONFIG) dump --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    --out $(DUMP_DIR) >$(DUMP_DIR).log 2>&1
+	@tail -n 5 $(DUMP_DIR).log
