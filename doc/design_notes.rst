@@ -101,3 +101,4 @@ Each failure met while the channel was built is listed below with its cause and 
 83. Linearity at ff_hot reads 1.38 % against 0.485 % before the window centring, while tt improved from 0.883 % to 0.284 % (sign-off run of commit fa2f383). The window reads +0.38 mV on nominal devices at ff_hot and its stores droop by up to 7.4 mV a millisecond there (note 81), but no run has yet separated the two. This is still open.
 84. The first over-range record with three inputs a corner more (the bursts) stopped at the sign-off's 30-minute limit at both corners, because six conversions of 10 to 16 minutes ran two at a time. The bench now runs three at a time and may take 60 minutes a corner. No complete record has been made since.
 85. The dump bench and the centring bench were written in two branches, each against the other's old ports, so after the merge the dump bench drove the comparators without their precharge and auto-zero phases and the centring bench's channel lacked REP. The dump bench now gives the comparators their INIT phases as the conversion control does (its runs end 3.7 us later), and the centring bench carries REP.
+86. The centring bench over 30 seeds at three corners and the dump bench at three corners, both in the sign-off configuration, would have kept CI from ending within its time. One centring seed took 4.7 min at tt (about 17 000 time points and 50 000 Newton iterations at about 5 ms each), so 90 runs cost about six processor-hours, and the dump bench took 18 processor-minutes a corner (runs at tt on commit b5b5a15). A larger step limit in the centring deck saved only 13 % (10 ns against 2 ns, asymmetry -0.076 against -0.066 mV in sample 1). The window row now sits in benches/seeds.toml and runs through make centring, and the dump rows in benches/records.toml and run through make dump; the locked rows stay in CI. The conversion decks take about 780 accepted steps an event, some 330 of them within 10 ns of a comparator or latch edge and about 300 at the end of the dump (profile of a 14 us copy of the convert deck at tt), and a reltol of 1e-3 in place of 1e-4 stopped that copy with a time step too small at 7.75 us and doubled an event, so the convert and linearity benches keep their tolerances and get 75 minutes a corner. This is still open (bench_times).

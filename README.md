@@ -75,7 +75,10 @@ The block benches, the runs at the crossings of the specification's ranges and t
 make records crossings
 make overrange
 make seeds
+make centring dump
 ```
+
+`make centring` runs the project's window row over 30 mismatch seeds at the three corners (benches/seeds.toml, about six processor-hours) and `make dump` the dump block bench with its rows (benches/records.toml, about 18 processor-minutes a corner). Both stay out of CI for their cost, and their figures are quoted in `signoff/pending` with the commit that made them.
 
 The project needs the `signoff` command, which simulates every bench at each corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
