@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import crossing_times, read_table
-from bobbridge.report import bench_folder, emit
+from bobbridge.report import bench_folder, emit_all
 
 COLUMNS = ("error", "v(xdut.x)", "window", "v(xdut.cmp_up)", "v(xdut.cmp_dn)")
 
@@ -101,8 +101,7 @@ def main():
         print(f"centring: {problem}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        emit(name, value)
+    emit_all(figures)
     return 0
 
 

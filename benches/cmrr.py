@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import TRIM_CODES, cmrr_db, read_table
-from bobbridge.report import bench_folder, emit
+from bobbridge.report import bench_folder, emit_all
 
 COLUMNS = ("code", "i_zero", "i_pos", "i_neg", "vd_pos", "vd_neg", "vd_zero",
            "common_v", "i_common", "vd_common", "i_scale")
@@ -83,8 +83,7 @@ def main():
         print(f"cmrr: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        emit(name, value)
+    emit_all(figures)
     return 0
 
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import crossing_times, gain_error_pct, read_table
-from bobbridge.report import command_environment, emit
+from bobbridge.report import command_environment, emit_all
 
 SIGNAL_UV    = 700.0
 WINDOW_MS    = 1024 / 16.384e6 * 1e3
@@ -249,8 +249,7 @@ def trimmed_bench(bench, deck, signals_v, figures_of, limit=None):
 
     figures.setdefault("offset_uv", trim["offset_uv"][0])
     figures.setdefault("trim_code", trim["trim_code"][0])
-    for name, value in figures.items():
-        emit(name, value)
+    emit_all(figures)
     return 0
 
 

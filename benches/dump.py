@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bobbridge.measure import crossing_times, read_table
-from bobbridge.report import bench_folder, emit
+from bobbridge.report import bench_folder, emit, emit_all
 
 COLUMNS = ("time", "v(x)", "v(xrst.a)", "v(xrst.gt)", "v(xrst.gtd)", "v(xrst.gd)", "v(rep)", "i(vprobe)", "i(vtrack)",
            "v(xrst.vbt)", "v(xrst.vbtd)", "v(xrst.vbd)")
@@ -193,8 +193,7 @@ def main():
         print(f"dump: {problem}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        emit(name, value)
+    emit_all(figures)
     emit("repeat_pulses", pulses)
     emit("boost_peak_v", peak)
     emit("rail_dip_mv", 1e3 * rail_dip)

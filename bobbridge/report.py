@@ -25,6 +25,12 @@ def emit(name, value, stream=sys.stdout):
     print(f"{name} = {value:.6g}", file=stream, flush=True)
 
 
+def emit_all(figures, stream=sys.stdout):
+    """Print each (name, value) of a mapping as one figure."""
+    for name, value in figures.items():
+        emit(name, value, stream)
+
+
 def bench_folder(bench):
     """The run folder that signoff names in SIGNOFF_DIR, or None after saying so."""
     folder = os.environ.get("SIGNOFF_DIR")

@@ -20,5 +20,8 @@ def run_post(monkeypatch, module, folder):
     """Exit code and printed figures of module.main() with SIGNOFF_DIR at folder."""
     figures = {}
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(module, "emit", lambda name, value: figures.__setitem__(name, value))
+    if hasattr(module, "emit"):
+        monkeypatch.setattr(module, "emit", lambda name, value: figures.__setitem__(name, value))
+    if hasattr(module, "emit_all"):
+        monkeypatch.setattr(module, "emit_all", figures.update)
     return module.main(), figures
