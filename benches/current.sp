@@ -78,6 +78,18 @@ let idd = 1e6 * (supply_avg - bridge_avg)
 let bridge_ua = 1e6 * bridge_avg
 echo "idd_ua = $&idd"
 echo "bridge_ua = $&bridge_ua"
+
+* Idle current from the transient while INIT and AZ are held and PRE has
+* ended (1.5 to 3.5 us), since a failed operating point can silently become a
+* transient one; the event lines must stay low while INIT is held.
+meas tran supply_init avg supply from=1.5u to=3.5u
+meas tran bridge_init avg bridge from=1.5u to=3.5u
+meas tran up_init max v(ev_up) from=1.5u to=3.5u
+meas tran dn_init max v(ev_dn) from=1.5u to=3.5u
+let idd_init = 1e6 * (supply_init - bridge_init)
+let events_init = (up_init + dn_init + abs(up_init - dn_init)) / 2
+echo "idd_init_ua = $&idd_init"
+echo "event_init_v = $&events_init"
 .endc
 
 .end
