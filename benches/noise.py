@@ -13,9 +13,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from bobbridge.measure import read_table, rms_from_density
-from bobbridge.report import bench_folder, emit
+from bobbridge.report import bench_folder, command_environment, emit
+from convert import CHANNEL, TRIM_DECK, compose_deck, nodeset_lines, run_ngspice
+
+NOISE_DECK = ROOT / "benches" / "noise.sp"
 
 BAND_HZ        = (1.0, 1e3)
 BOLTZMANN      = 1.380649e-23
@@ -240,5 +244,31 @@ def main():
     return 0
 
 
+def simulate(folder, header, netlist):
+    """The noise deck, its operating point started from the trim fixture's.
+
+    Newton from zero runs into NaN at tt and ss_cold with the boosted reset
+    switches, as the conversion bench's did at ss_cold, so the deck starts from
+    the node sets of the conversion bench's trim fixture at the same corner.
+    """
+    run_ngspice(compose_deck(TRIM_DECK, header, netlist, {}), "convert_trim", folder)
+    seeds = nodeset_lines(folder / "convert_nodes.txt")
+    run_ngspice(compose_deck(NOISE_DECK, header, netlist, {}, CHANNEL, seeds), "noise", folder)
+
+
+def run():
+    """Command bench: the simulations at the corner, then the figures of main()."""
+    environment = command_environment("noise")
+    if environment is None:
+        return 1
+    folder, header, netlist, _ = environment
+    try:
+        simulate(folder, header, netlist)
+    except (ValueError, RuntimeError, OSError) as problem:
+        print(f"noise: {problem}", file=sys.stderr)
+        return 1
+    return main()
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run())

@@ -3,7 +3,8 @@ bobbridge input noise of the channel from 1 Hz to 1 kHz
 * noise.sp    input-referred noise and its contributors
 * ----------------------------------------------------------------------------
 
-.include spice/bb_channel.spice
+* The bench script noise.py includes the corner, the cells and bb_channel, and
+* node sets from the trim fixture's operating point.
 
 .param mismatch = 0.01
 
@@ -75,6 +76,16 @@ LHOLD  xdut.vint xdut.x  1e12
 VTRK   xdut.trk   0  {vdd}
 VTKD   xdut.tkd   0  0
 VDMP   xdut.dmp   0  0
+
+* The boost rails of bb_resetcap are left at DC only to leakage behind their
+* MIM capacitors and off PMOS chargers, and Newton ran into NaN at ss_cold
+* even with 10 GOhm from each node, so they are held at VDD, the level that
+* their chargers give before each boost. In tracking the rail of the track
+* gate sits boosted above VDD, so the track switch here is less on than in
+* the channel; its noise share is that of a somewhat larger resistance.
+VBTH   xdut.xrst.vbt   0  {vdd}
+VBDH   xdut.xrst.vbd   0  {vdd}
+VBTDH  xdut.xrst.vbtd  0  {vdd}
 
 * The comparators' window stores float between INITs, so they are held at the
 * thresholds they store, and the correction stores at their bias. Their
