@@ -94,8 +94,16 @@ destroy $point
 * place 1 is the point, place 2 the reference
 foreach place 1 2
   if $place eq 2
+    * Newton from the last transient's state, a point at another temperature
+    * and supply, ran into NaN at tt at 1.32 V, and so did Newton from zero at
+    * 27 C and 1.2 V. The reference point is built anew at 1.2 V, supply and
+    * control levels alike, and its operating point goes straight to gmin
+    * stepping, which converged at all twelve points of the three corners; the
+    * temperature and the sensor are set again after the reset
+    alterparam vdd = 1.2
+    reset
     option temp = 27
-    alter vdd dc = 1.2
+    option noopiter
   end
   alter rsens = $&r_zero
   op
