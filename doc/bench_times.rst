@@ -5,22 +5,24 @@
 1 Bench times
 =============
 
-The times below come from the CI run of commit 9243e74 on 8 cores, as printed by bobbridge/bench_times.py, in which the spec group of ``signoff run`` took 1249 s and the whole job about 22 minutes. Each run's time is taken from its run folder, as the time from the command file's creation to the last file written, so it is an estimate to a few seconds. Runs that stopped with an error end early and read short.
+The times below come from the run of .ci/run on commit b8bcf59 in a clean clone on 8 cores, as printed by bobbridge/bench_times.py, in which the spec group of ``signoff run`` took 4454 s and the whole job 4552 s (76 minutes). Each run's time is taken from its run folder, as the time from the command file's creation to the last file written, so it is an estimate to a few seconds. Runs that stopped with an error end early and read short: in that run two sensitivity runs at tt and the noise runs at tt and ss_cold stopped at their operating point.
 
 The table lists each bench with its runs over corners, samples and supply and temperature points.
 
 ============ ===== ============ ==============
 bench        runs  total (min)  longest (min)
 ============ ===== ============ ==============
-cmrr         90    24.5         0.7
-convert      3     47.0         16.0
-current      1     3.3          3.3
-linearity    3     24.5         8.3
-noise        3     0.5          0.2
-sensitivity  12    29.3         3.5
-stability    3     1.1          0.4
-startup      3     1.9          0.7
-trim         90    14.5         0.4
+cmrr         90    29.8         0.9
+convert      3     187.1        65.5
+current      1     11.7         11.7
+linearity    3     97.7         33.9
+noise        3     12.2         6.0
+sensitivity  12    171.9        23.0
+stability    3     1.5          0.6
+startup      3     3.8          1.3
+trim         90    16.0         0.4
 ============ ===== ============ ==============
 
-The convert bench runs its two signs side by side and the linearity bench its three runs, so their minutes are those of two or three processes. At one corner the convert bench is still over the 10 minutes a bench may take, which is on the pending list. In the CI run of commit c889ace, before the step tolerances of design note 44, the trim bench of note 49 and the sensitivity runs of note 50, convert took 24.1 min at its longest corner, trim 45.1 min in all and sensitivity 51.9 min in all.
+The convert bench runs its two signs side by side and the linearity bench its three runs, so their minutes are those of two or three processes. With eight benches started at once on eight cores, up to 17 ngspice processes shared the cores in the first 45 minutes, so a convert sign got about half a core: at 49 minutes each sign had used 29 processor-minutes. A profile of the convert deck at tt on commit 075d1ad read 11 878 accepted and 4 970 rejected time points in the first 10 us, 57 335 Newton iterations and 160 of its 179 seconds in loading the device models (about 3 ms an iteration), with bursts of 200 to 500 time points at each INIT, AZ and PRE edge and about 850 a conversion event; between events the 10 ns step limit sets 10 points a 100 ns.
+
+In the CI run of commit 9243e74, before the comparators auto-zeroed and the reset switches were boosted, the spec group took 1249 s, convert 16.0 min at its longest corner and linearity 8.3 min.

@@ -97,8 +97,11 @@ Each failure met while the channel was built is listed below with its cause and 
 80. A latch armed only once the output had been low after PRE, in place of the blanking delay, gave 26 of 30 seeds within 0.2 mV at tt (-0.168 to +0.034 mV), but three p-cell seeds ended 3 to 25 mV off and one gave no down event (commit 8298f65). The p cell arms from its gain node R, which is not a rail-to-rail logic level, and the failures were not traced further. The blanking delay of commit 7b58fe8 is kept.
 
 81. The window stores leak far faster than a conversion lasts at ff_hot. Over a 1 ms hold after INIT the upper threshold rose by 1.73 mV and the lower one fell by 7.38 mV, so the asymmetry moved by 9.1 mV and held within 0.05 mV for only 6.8 us (centring hold bench, ff_hot, nominal, commit c8bed4a); at tt the figures are -0.06 and -0.62 mV and 81 us. The p store sits near 0.2 V at 105 C and draws about 37 pA: of which about 7 pA is gate current of its 4 um PMOS input; the rest flows through the switches on the store (the precharge gate and the gate that shorts the inputs during AZ, which holds up to V_q when off), and the shares were not separated. The stores need long or stacked switches whose inner node follows the store, and an NMOS or thick-oxide device on the p store. This is still open.
-82. With the auto-zeroed comparators and the boosted reset switches together, the channel draws 240.21 uA at tt against the specification's 240 uA (current bench on merge commit 5024866), 18 uA more than the corners landing. Each block alone was measured under the limit in its own branch (239.56 uA with the comparators and the old reset block), so the sum was first seen after the merge. The unused lower threshold stack is the first current to remove. This is still open.
+82. With the auto-zeroed comparators and the boosted reset switches together, the channel draws 240.21 uA at tt against the specification's 240 uA (current bench on merge commit 5024866), 18 uA more than the corners landing. Each block alone was measured under the limit in its own branch (239.56 uA with the comparators and the old reset block), so the sum was first seen after the merge. With INIT and AZ held, PRE ended and no event, the channel draws 234.24 uA less the bridge (current bench at tt on commit 802d758, mean from 1.5 to 3.5 us of its transient, event lines below 1 uV), so 234 uA are drawn at rest and the conversion adds about 6 uA. The lower threshold stack is not unused: the p comparator precharges its window store from VTH_LO, and the stack's gate line biases the mirror cascodes of the NMOS side, so it cannot simply be removed. This is still open.
 83. Linearity at ff_hot reads 1.38 % against 0.485 % before the window centring, while tt improved from 0.883 % to 0.284 % (sign-off run of commit fa2f383). The window reads +0.38 mV on nominal devices at ff_hot and its stores droop by up to 7.4 mV a millisecond there (note 81), but no run has yet separated the two. This is still open.
 84. The first over-range record with three inputs a corner more (the bursts) stopped at the sign-off's 30-minute limit at both corners, because six conversions of 10 to 16 minutes ran two at a time. The bench now runs three at a time and may take 60 minutes a corner. No complete record has been made since.
 85. The dump bench and the centring bench were written in two branches, each against the other's old ports, so after the merge the dump bench drove the comparators without their precharge and auto-zero phases and the centring bench's channel lacked REP. The dump bench now gives the comparators their INIT phases as the conversion control does (its runs end 3.7 us later), and the centring bench carries REP.
 86. The centring bench over 30 seeds at three corners and the dump bench at three corners, both in the sign-off configuration, would have kept CI from ending within its time. One centring seed took 4.7 min at tt (about 17 000 time points and 50 000 Newton iterations at about 5 ms each), so 90 runs cost about six processor-hours, and the dump bench took 18 processor-minutes a corner (runs at tt on commit b5b5a15). A larger step limit in the centring deck saved only 13 % (10 ns against 2 ns, asymmetry -0.076 against -0.066 mV in sample 1). The window row now sits in benches/seeds.toml and runs through make centring, and the dump rows in benches/records.toml and run through make dump; the locked rows stay in CI. The conversion decks take about 780 accepted steps an event, some 330 of them within 10 ns of a comparator or latch edge and about 300 at the end of the dump (profile of a 14 us copy of the convert deck at tt), and a reltol of 1e-3 in place of 1e-4 stopped that copy with a time step too small at 7.75 us and doubled an event, so the convert and linearity benches keep their tolerances and get 75 minutes a corner. This is still open (bench_times).
+87. In the run of .ci/run on commit b8bcf59 the noise bench's operating point failed at tt and ss_cold: gmin stepping, source stepping and the transient fallback all ran into NaN, though 10 GOhm hung from each node. Without ngspice's first Newton pass skipped it converged at tt, but the AC analysis's own operating point then failed, and at ss_cold no option tried (more gmin and source steps, 1 GOhm from each node, a larger gmin, node sets on the logic nodes of bb_phase and bb_resetcap) converged. The boost rails of bb_resetcap are set at DC only by leakage, and the noise deck now holds them at VDD and starts from the node sets of the conversion bench's trim fixture at the same corner, as a command bench; it then reads 2.87, 2.89 and 2.87 uVrms at tt, ss_cold and ff_hot (commit 8a1b1b4).
+88. In the same run two sensitivity runs at tt, at -40 C and 105 C with 1.32 V, failed at the operating point of their reference point (27 C, 1.2 V), which Newton started from the last transient's state at the other temperature and supply. Newton from zero at 27 C and 1.2 V failed as well, first with the INIT, AZ and PRE sources still at the point's 1.32 V, then with them at 1.2 V. The deck now sets the supply parameter to 1.2 V and rebuilds the circuit with reset, so supply and control levels agree, and sends the reference point's operating point straight to gmin stepping; that converged at all twelve points of the three corners, each started from its own point's solution (operating points alone, run by hand on the decks of commit b8bcf59's CI run). With it all twelve runs of the sensitivity bench gave a figure (commit 0009383): 1.89 % worst at tt, and at ss_cold and ff_hot within 0.001 % of the CI run's.
+89. The run of .ci/run on commit b8bcf59 took 76 minutes, with convert at 65.5 minutes at its longest corner, against the 30 minutes that a clean clone's CI should take and the 10 minutes a bench may take at one corner. The conversion benches spend about 30 processor-seconds an event, three quarters of it in loading the device models, so the new comparators and boosted switches made each event about 2.5 times dearer than before them; the cost is listed under bench_times.

@@ -22,24 +22,23 @@ bobbridge-pdm is a single-channel readout IP for a piezo-resistive MEMS bridge o
 
 ## 1 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. Figures marked CI come from the sign-off run of commit fa2f383 in a clean clone with an empty HOME, which was stopped before it ended because the session's time ran out, so the rows it had not reached keep the figures of the runs named beside them. Every figure is from the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`.
+The table below gives the state of every row of the specification and of the project's own rows. Figures marked CI come from a run of .ci/run on commit b8bcf59 in a clean clone with an empty HOME, which took 76 minutes; it ended with SIGNOFF FAIL because the noise bench's operating point failed at tt and ss_cold and the reference point of two sensitivity runs at tt failed, which commits 8a1b1b4 and 0009383 mend. Every figure is from the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| function_typical, function | 5 %, 20 % | 2.25 % | 6.80 % | 16.08 % | tt: convert on merge commit 5024866; ss_cold, ff_hot: CI of 9243e74, before the centring | met |
+| function_typical, function | 5 %, 20 % | 1.29 % | 9.28 % | 17.22 % | CI | met |
 | linearity | 0.5 % | 0.284 % | 6.28 % | 1.38 % | CI | open |
-| sensitivity (worst of four points) | 3 % | met | 3.42 % | 6.17 % | CI | open |
-| trim rows, cmrr, 30 seeds | | met | met | met | CI of 9243e74 | met |
-| noise (.noise estimate) | 4 uVrms | 2.87 | 2.89 | 2.87 | noise bench on the reset path's cells | met |
-| current | 240 uA | 240.21 uA | | | current on merge commit 5024866 | open |
+| sensitivity (worst of four points) | 3 % | 1.89 % | 3.42 % | 6.17 % | sensitivity bench on commit 0009383 (the CI run's figures at ss_cold and ff_hot agree to 0.001 %) | open |
+| trim rows, cmrr, 30 seeds | | met | met | met | CI | met |
+| noise (.noise estimate) | 4 uVrms | 2.87 | 2.89 | 2.87 | noise bench on commit 8a1b1b4 | met |
+| current | 240 uA | 240.21 uA | | | CI | open |
+| current with INIT and AZ held (own figure) | | 234.24 uA | | | current bench on commit 802d758 | read |
 | stability (worst loop) | 60 deg | 83.7 deg | 92.4 deg | 74.2 deg | CI | met |
 | startup | 20 us | 11.14 us | 13.14 us | 11.15 us | CI | met |
 | window (own), 30 seeds | +-0.2 mV | 3 of 30 miss | 6 of 30 miss | +0.38 mV nominal | centring bench outside CI | open |
 | linearity_seeds (own), seeds 1 to 3 | 0.5 % | make seeds | | | outside CI | see signoff/pending |
 | dump_charge_up, dump_charge_down (own) | 0.1 % | +0.04, -0.17 % | +0.12, -0.24 % | 0.00, -0.15 % | dump bench | open |
 | model, logic, flow rows | | | | | | not built |
-
-The rows at ss_cold and ff_hot that the stopped run did not reach are judged by the CI run of each landing.
 
 The comparators centre their own thresholds on X at every INIT. Each holds a 5.05 pF window store that is precharged to X and stepped by the one V_q of the threshold block, and removes its own offset at its trip level with a coarse and a fine single-slope correction. The cells, their phases and the centring figures are described in doc/centring.rst. The reset path is split into bb_resetcap, which holds C_r, its boosted track and dump switches and their dummies, and bb_phase, which holds the event latches, the dump timer and the repeat flag REP.
 
