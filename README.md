@@ -36,7 +36,7 @@ The table below gives the state of every row of the specification and of the pro
 | stability (worst loop) | 60 deg | 83.7 deg | 92.4 deg | 74.2 deg | CI | met |
 | startup | 20 us | 11.14 us | 13.14 us | 11.15 us | CI | met |
 | window (own), 30 seeds | +-0.2 mV | 3 of 30 miss | 6 of 30 miss | +0.38 mV nominal | centring bench outside CI | open |
-| linearity_seeds (own), seeds 1 to 3 | 0.5 % | make seeds | | | outside CI | see signoff/pending |
+| linearity_seeds (own), seeds 1 to 3 | 0.5 % | 0.804, 0.356, 1.158 % | | | make seeds on commit b803671 | open |
 | dump_charge_up, dump_charge_down (own) | 0.1 % | +0.04, -0.17 % | +0.12, -0.24 % | 0.00, -0.15 % | dump bench | open |
 | model, logic, flow rows | | | | | | not built |
 
