@@ -104,5 +104,5 @@ Each failure met while the channel was built is listed below with its cause and 
 86. The centring bench over 30 seeds at three corners and the dump bench at three corners, both in the sign-off configuration, would have kept CI from ending within its time. One centring seed took 4.7 min at tt (about 17 000 time points and 50 000 Newton iterations at about 5 ms each), so 90 runs cost about six processor-hours, and the dump bench took 18 processor-minutes a corner (runs at tt on commit b5b5a15). A larger step limit in the centring deck saved only 13 % (10 ns against 2 ns, asymmetry -0.076 against -0.066 mV in sample 1). The window row now sits in benches/seeds.toml and runs through make centring, and the dump rows in benches/records.toml and run through make dump; the locked rows stay in CI. The conversion decks take about 780 accepted steps an event, some 330 of them within 10 ns of a comparator or latch edge and about 300 at the end of the dump (profile of a 14 us copy of the convert deck at tt), and a reltol of 1e-3 in place of 1e-4 stopped that copy with a time step too small at 7.75 us and doubled an event, so the convert and linearity benches keep their tolerances and get 75 minutes a corner. This is still open (bench_times).
 87. In the run of .ci/run on commit b8bcf59 the noise bench's operating point failed at tt and ss_cold: gmin stepping, source stepping and the transient fallback all ran into NaN, though 10 GOhm hung from each node. Without ngspice's first Newton pass skipped it converged at tt, but the AC analysis's own operating point then failed, and at ss_cold no option tried (more gmin and source steps, 1 GOhm from each node, a larger gmin, node sets on the logic nodes of bb_phase and bb_resetcap) converged. The boost rails of bb_resetcap are set at DC only by leakage, and the noise deck now holds them at VDD and starts from the node sets of the conversion bench's trim fixture at the same corner, as a command bench; it then reads 2.87, 2.89 and 2.87 uVrms at tt, ss_cold and ff_hot (commit 8a1b1b4).
 88. In the same run two sensitivity runs at tt, at -40 C and 105 C with 1.32 V, failed at the operating point of their reference point (27 C, 1.2 V), which Newton started from the last transient's state at the other temperature and supply. Newton from zero at 27 C and 1.2 V failed as well, first with the INIT, AZ and PRE sources still at the point's 1.32 V, then with them at 1.2 V. The deck now sets the supply parameter to 1.2 V and rebuilds the circuit with reset, so supply and control levels agree, and sends the reference point's operating point straight to gmin stepping; that converged at all twelve points of the three corners, each started from its own point's solution (operating points alone, run by hand on the decks of commit b8bcf59's CI run). With it all twelve runs of the sensitivity bench gave a figure (commit 0009383): 1.89 % worst at tt, and at ss_cold and ff_hot within 0.001 % of the CI run's.
-89. The run of .ci/run on commit b8bcf59 took 76 minutes, with convert at 65.5 minutes at its longest corner, against the 30 minutes that a clean clone's CI should take and the 10 minutes a bench may take at one corner. The conversion benches spend about 30 processor-seconds an event, three quarters of it in loading the device models, so the new comparators and boosted switches made each event about 2.5 times dearer than before them; the cost is listed under bench_times.
+89. The run of .ci/run on commit b8bcf59 took 76 minutes, with convert at 65.5 minutes at its longest corner, against the 30 minutes that a clean clone's CI should take and the 10 minutes a bench may take at one corner. The conversion benches spend about 30 processor-seconds an event, three quarters of it in loading the device models, so the new comparators and boosted switches made each event about 2.5 times dearer than before them; the cost is listed under bench_times. The run on commit 378efeb, with the noise and sensitivity benches mended, took 70 minutes, convert 58.9 minutes at its longest corner.
 90. The linearity bench over mismatch seeds 1 to 3 at tt reads 0.804, 0.356 and 1.158 % against 0.5 %, each seed nulled by its own trim search (codes 36, 38 and 37), and 0.284 % on nominal devices (make seeds on commit b803671). Before the comparators auto-zeroed at INIT the same bench read 4.46, 30.5 and 4.42 % over seeds and one seed stopped with a time step too small; none stopped this time. The +1 mV rate spreads from 1.93 to 2.17 MHz over the seeds, so the gain moves by about 6 % with mismatch, but no run has yet separated the linearity misses of seeds 1 and 3 between the window's asymmetry, which the window row over 30 seeds shows at up to 4.8 mV in single seeds, and the dump's charge per event. This is still open.

@@ -22,15 +22,15 @@ bobbridge-pdm is a single-channel readout IP for a piezo-resistive MEMS bridge o
 
 ## 1 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. Figures marked CI come from a run of .ci/run on commit b8bcf59 in a clean clone with an empty HOME, which took 76 minutes; it ended with SIGNOFF FAIL because the noise bench's operating point failed at tt and ss_cold and the reference point of two sensitivity runs at tt failed, which commits 8a1b1b4 and 0009383 mend. Every figure is from the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`.
+The table below gives the state of every row of the specification and of the project's own rows. Figures marked CI come from a run of .ci/run on commit 378efeb in a clean clone with an empty HOME, which ended with SIGNOFF OPEN in 70 minutes on 8 cores. The run on commit b8bcf59 before it gave the same figures, but ended with SIGNOFF FAIL, because the noise bench's operating point failed at tt and ss_cold and the reference point of two sensitivity runs at tt failed (design notes 87 and 88). Every figure is from the schematic (transistor level with estimated wire loads). Rows that are not met are also listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
 | function_typical, function | 5 %, 20 % | 1.29 % | 9.28 % | 17.22 % | CI | met |
 | linearity | 0.5 % | 0.284 % | 6.28 % | 1.38 % | CI | open |
-| sensitivity (worst of four points) | 3 % | 1.89 % | 3.42 % | 6.17 % | sensitivity bench on commit 0009383 (the CI run's figures at ss_cold and ff_hot agree to 0.001 %) | open |
+| sensitivity (worst of four points) | 3 % | 1.89 % | 3.42 % | 6.17 % | CI | open |
 | trim rows, cmrr, 30 seeds | | met | met | met | CI | met |
-| noise (.noise estimate) | 4 uVrms | 2.87 | 2.89 | 2.87 | noise bench on commit 8a1b1b4 | met |
+| noise (.noise estimate) | 4 uVrms | 2.87 | 2.89 | 2.87 | CI | met |
 | current | 240 uA | 240.21 uA | | | CI | open |
 | current with INIT and AZ held (own figure) | | 234.24 uA | | | current bench on commit 802d758 | read |
 | stability (worst loop) | 60 deg | 83.7 deg | 92.4 deg | 74.2 deg | CI | met |
