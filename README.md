@@ -34,13 +34,17 @@ The table below gives the state of every row of the specification and of the pro
 | current | 240 uA | 240.21 uA | | | CI | open |
 | current with INIT and AZ held (own figure) | | 234.24 uA | | | current bench on commit 802d758 | read |
 | stability (worst loop) | 60 deg | 83.7 deg | 92.4 deg | 74.2 deg | CI | met |
-| startup | 20 us | 11.14 us | 13.14 us | 11.15 us | CI | met |
+| startup (both thresholds within 1 %) | 20 us | 11.14 us | 13.14 us | 11.15 us | CI | met |
 | window (own), 30 seeds | +-0.2 mV | 3 of 30 miss | 6 of 30 miss | +0.38 mV nominal | centring bench outside CI | open |
 | linearity_seeds (own), seeds 1 to 3 | 0.5 % | 0.804, 0.356, 1.158 % | | | make seeds on commit b803671 | open |
 | dump_charge_up, dump_charge_down (own) | 0.1 % | +0.04, -0.17 % | +0.12, -0.24 % | 0.00, -0.15 % | dump bench | open |
 | model, logic, flow rows | | | | | | not built |
 
+At tt the linearity row is met only with the bench's 1 % sensor trimmed to its nearest-null code; a matched bridge at mid code fails the 0.5 % limit at tt.
+
 The comparators centre their own thresholds on X at every INIT. Each holds a 5.05 pF window store that is precharged to X and stepped by the one V_q of the threshold block, and removes its own offset at its trip level with a coarse and a fine single-slope correction. The cells, their phases and the centring figures are described in doc/centring.rst. The reset path is split into bb_resetcap, which holds C_r, its boosted track and dump switches and their dummies, and bb_phase, which holds the event latches, the dump timer and the repeat flag REP.
+
+IREF sinks a flat 10 uA and IPTAT sinks 10 uA at 27 C, proportional to absolute temperature. Every figure in this document is taken with these currents, and the conversion gain follows both.
 
 The conversion control bb_control drives the phases listed below, counted in clock periods from the start of INIT.
 
@@ -52,6 +56,8 @@ The conversion control bb_control drives the phases listed below, counted in clo
 | FRESH | with DONE | the reported window followed an INIT |
 
 OVF is set with a result when, at any time in its window, the count passed the window's full scale (2048 counts times T_int / 1 ms), the 12-bit range saturated, one event was held high at four clock edges, or bb_phase flagged a repeated dump on REP. REP toggles a flip-flop of its own, so a pulse of any width is seen. In continuous conversion bb_control repeats INIT once 16384 periods of counting (HOLD_CYC) have passed since the last one.
+
+The startup figure times the threshold generator alone. The OTA tail current and the sensor bias settle later, and at ss_cold the tail current is still far below its final value 20 us after the start of the supply ramp, so START must wait until the tail current has settled.
 
 ## 2 Use
 
