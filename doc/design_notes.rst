@@ -106,3 +106,5 @@ Each failure met while the channel was built is listed below with its cause and 
 88. In the same run two sensitivity runs at tt, at -40 C and 105 C with 1.32 V, failed at the operating point of their reference point (27 C, 1.2 V), which Newton started from the last transient's state at the other temperature and supply. Newton from zero at 27 C and 1.2 V failed as well, first with the INIT, AZ and PRE sources still at the point's 1.32 V, then with them at 1.2 V. The deck now sets the supply parameter to 1.2 V and rebuilds the circuit with reset, so supply and control levels agree, and sends the reference point's operating point straight to gmin stepping; that converged at all twelve points of the three corners, each started from its own point's solution (operating points alone, run by hand on the decks of commit b8bcf59's CI run). With it all twelve runs of the sensitivity bench gave a figure (commit 0009383): 1.89 % worst at tt, and at ss_cold and ff_hot within 0.001 % of the CI run's.
 89. The run of .ci/run on commit b8bcf59 took 76 minutes, with convert at 65.5 minutes at its longest corner, against the 30 minutes that a clean clone's CI should take and the 10 minutes a bench may take at one corner. The conversion benches spend about 30 processor-seconds an event, three quarters of it in loading the device models, so the new comparators and boosted switches made each event about 2.5 times dearer than before them; the cost is listed under bench_times. The run on commit 378efeb, with the noise and sensitivity benches mended, took 70 minutes, convert 58.9 minutes at its longest corner.
 90. The linearity bench over mismatch seeds 1 to 3 at tt reads 0.804, 0.356 and 1.158 % against 0.5 %, each seed nulled by its own trim search (codes 36, 38 and 37), and 0.284 % on nominal devices (make seeds on commit b803671). Before the comparators auto-zeroed at INIT the same bench read 4.46, 30.5 and 4.42 % over seeds and one seed stopped with a time step too small; none stopped this time. The +1 mV rate spreads from 1.93 to 2.17 MHz over the seeds, so the gain moves by about 6 % with mismatch, but no run has yet separated the linearity misses of seeds 1 and 3 between the window's asymmetry, which the window row over 30 seeds shows at up to 4.8 mV in single seeds, and the dump's charge per event. This is still open.
+91. The linearity row at tt is met only in the bench's bridge state, a 1 % sensor trimmed to its nearest-null code. With a matched bridge at mid code (trim code 64) the same runs read 1.40 % against 0.5 % (rates 1.8476, 2.2004 and 0.32259 events per us; linearity command at tt with the trim code forced, run by hand on the netlists of commit 13c6bbc, uncommitted, nominal devices only). From its +-1 mV pair the mid-code channel keeps an offset of about -0.09 mV, some 9 % of full scale, against +0.03 mV in the trimmed state, and a trimmed channel may keep any offset within half a trim step; the two states point at the residual offset, but no run has separated it from the coarse rate of the +0.25 mV run, which carries only a few events in its 20 us. No fix is made; the row stays open, and it binds at ss_cold and ff_hot in any case.
+92. The start-up row times the two thresholds alone, and the rest of the channel starts later. In a copy of the start-up deck that also saved the OTA tail transistor's current and V(SENS)/5 kOhm (run by hand at tt and ss_cold on the netlists of commit 13c6bbc, uncommitted), the tail current reached 1 % of its final value 25.2 us after the start of the supply ramp at tt and 35.7 us at ss_cold, and the sensor bias 13.4 and 26.0 us; at ss_cold the tail carried 0.245 of its final 14.0 uA at 20 us. No requirement sets a time on it, so the fix is in the documents: START must wait until the tail current has settled. A faster tail start is not built; the project's start-up bench does not yet read the tail current.
